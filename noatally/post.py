@@ -1,0 +1,105 @@
+"""Figures of a bench run, from the waveform its deck wrote in $SIGNOFF_DIR.
+
+    python3 -m noatally.post BENCH [FOLDER]
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .waveform import WaveformError, crossings, read_wrdata
+
+COUNT_EVENTS = 128
+PACKET_EVENTS = 4
+INJECT_EVENTS = 16
+ENDS_STEPS = 8
+EARLY_STEPS = 20
+COLUMN_COMPLIANCE_V = 0.35
+SETTLE_TOLERANCE_V = 2e-3
+
+
+def count(folder):
+    time, (col, store, trig) = read_wrdata(folder / "count.dat", ["col", "store", "trig"])
+    events = measure.event_times(time, trig, COUNT_EVENTS)
+    col_levels = measure.staircase_levels(time, col, events)
+    store_steps = measure.steps(measure.staircase_levels(time, store, events))
+    col_steps = measure.steps(col_levels)
+    median = np.median(col_steps)
+    early = col_steps[:EARLY_STEPS]
+    early_counted = int(np.count_nonzero((early >= 0.5 * median) & (early <= 1.5 * median))) if median > 0 else 0
+    first = np.mean(store_steps[:ENDS_STEPS])
+    last = np.mean(store_steps[-ENDS_STEPS:])
+    return {
+        "inl_pct": measure.inl_percent(col_levels),
+        "counted": measure.counted(col_steps),
+        "early_counted": early_counted,
+        "col_step_mv": float(median) * 1e3,
+        "col_swing_mv": float(col_levels[0] - col_levels[-1]) * 1e3,
+        "col_min_v": float(np.min(col)),
+        "col_margin_mv": (float(np.min(col)) - COLUMN_COMPLIANCE_V) * 1e3,
+        "store_step_first_mv": float(first) * 1e3,
+        "store_step_last_mv": float(last) * 1e3,
+        "step_fs_pct": abs(last / first - 1.0) * 100.0,
+    }
+
+
+def packet(folder):
+    time, (store, trig) = read_wrdata(folder / "packet.dat", ["store", "trig"])
+    events = measure.event_times(time, trig, PACKET_EVENTS)
+    store_steps = measure.steps(measure.staircase_levels(time, store, events))
+    return {
+        "step_mv": float(np.mean(store_steps)) * 1e3,
+        "first_step_pct": (store_steps[0] / np.mean(store_steps[1:]) - 1.0) * 100.0,
+    }
+
+
+def inject(folder):
+    time, (store, inj, trig) = read_wrdata(folder / "inject.dat", ["store", "inj", "trig"])
+    injected = measure.event_times(time, inj, INJECT_EVENTS)
+    photons = measure.event_times(time, trig, INJECT_EVENTS)
+    if photons[0] < injected[-1]:
+        raise WaveformError("photon events overlap the injected burst")
+    injected_steps = measure.steps(measure.staircase_levels(time, store, injected))
+    photon_steps = measure.steps(measure.staircase_levels(time, store, photons))
+    return {
+        "match_pct": measure.match_percent(photon_steps, injected_steps),
+        "inject_step_mv": float(np.mean(injected_steps)) * 1e3,
+        "photon_step_mv": float(np.mean(photon_steps)) * 1e3,
+    }
+
+
+def wake(folder):
+    time, (col, pd) = read_wrdata(folder / "wake.dat", ["col", "pd"])
+    release = crossings(time, pd, 0.5 * (np.min(pd) + np.max(pd)), rising=False)
+    if len(release) != 1:
+        raise WaveformError(f"expected one power-down release, found {len(release)}")
+    settle = measure.settle_time(time, col, release[0], SETTLE_TOLERANCE_V)
+    return {"settle_ns": settle * 1e9}
+
+
+BENCHES = {"count": count, "packet": packet, "inject": inject, "wake": wake}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(__doc__.strip(), file=sys.stderr)
+        print("benches: " + " ".join(BENCHES), file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        print("post: no run folder (give one, or set SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except WaveformError as error:
+        print(f"post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

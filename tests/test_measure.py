@@ -1,0 +1,126 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from noatally import measure, post
+from noatally.waveform import WaveformError, read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+
+
+def run_count(name, tmp_path):
+    (tmp_path / "count.dat").write_text((CASES / name).read_text())
+    return post.count(tmp_path)
+
+
+def test_linear_staircase_has_known_step_and_no_inl(tmp_path):
+    figures = run_count("count_linear.dat", tmp_path)
+    assert figures["col_step_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert figures["store_step_first_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert figures["inl_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["counted"] == 128
+    assert figures["early_counted"] == 20
+    assert figures["col_swing_mv"] == pytest.approx(512.0, abs=1e-6)
+
+
+def test_bowed_staircase_gives_its_inl(tmp_path):
+    figures = run_count("count_bowed.dat", tmp_path)
+    assert figures["inl_pct"] == pytest.approx(1.5 * 0.512 / (0.512), rel=1e-3)
+    assert figures["counted"] == 128
+
+
+def test_halved_step_is_measured_as_half(tmp_path):
+    figures = run_count("count_halved.dat", tmp_path)
+    assert figures["col_step_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_inverted_slope_counts_nothing_and_has_no_full_scale(tmp_path):
+    (tmp_path / "count.dat").write_text((CASES / "count_inverted.dat").read_text())
+    with pytest.raises(WaveformError, match="does not fall"):
+        post.count(tmp_path)
+    time, (col, trig) = read_wrdata(tmp_path / "count.dat", ["col", "trig"])
+    events = measure.event_times(time, trig, 128)
+    step_sizes = measure.steps(measure.staircase_levels(time, col, events))
+    assert np.median(step_sizes) == pytest.approx(-4e-3, abs=1e-9)
+    assert measure.counted(step_sizes) == 0
+
+
+@pytest.mark.parametrize("name", ["count_steps_small_first.dat", "count_steps_large_first.dat"])
+def test_unequal_halves_give_the_same_spread_in_either_order(name, tmp_path):
+    figures = run_count(name, tmp_path)
+    small, large = 4.0, 4.4
+    first, last = (small, large) if "small_first" in name else (large, small)
+    assert figures["store_step_first_mv"] == pytest.approx(first, abs=1e-6)
+    assert figures["store_step_last_mv"] == pytest.approx(last, abs=1e-6)
+    assert figures["step_fs_pct"] == pytest.approx(abs(last / first - 1) * 100, rel=1e-6)
+    assert figures["step_fs_pct"] > 9.0
+    # the kink sits at mid-range, 64 small or large steps from the endpoint line
+    full_scale = 64 * (small + large)
+    assert figures["inl_pct"] == pytest.approx(64 * (large - small) / 2 / full_scale * 100, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [(1.0, 3.0), (3.0, 1.0)])
+def test_worst_picks_the_larger_in_either_order(order):
+    assert measure.worst(order) == 3.0
+
+
+def test_truncated_file_is_rejected(tmp_path):
+    with pytest.raises(WaveformError, match="fields where the header has"):
+        run_count("count_truncated.dat", tmp_path)
+
+
+def test_short_run_is_rejected(tmp_path):
+    with pytest.raises(WaveformError, match="expected 128 events"):
+        run_count("count_short.dat", tmp_path)
+
+
+def test_garbled_file_is_rejected(tmp_path):
+    with pytest.raises(WaveformError):
+        run_count("count_garbled.dat", tmp_path)
+
+
+def test_missing_file_is_rejected(tmp_path):
+    with pytest.raises(WaveformError, match="no such file"):
+        post.count(tmp_path)
+
+
+def test_missing_column_is_rejected(tmp_path):
+    (tmp_path / "count.dat").write_text("time col trig\n0 1 0\n1e-9 1 0\n")
+    with pytest.raises(WaveformError, match="no column store"):
+        post.count(tmp_path)
+
+
+def test_packet_step(tmp_path):
+    (tmp_path / "packet.dat").write_text((CASES / "packet_known.dat").read_text())
+    figures = post.packet(tmp_path)
+    assert figures["step_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert figures["first_step_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name,injected,photon", [("inject_low_first.dat", 4.0, 4.1),
+                                                  ("inject_high_first.dat", 4.1, 4.0)])
+def test_inject_match_in_either_direction(name, injected, photon, tmp_path):
+    (tmp_path / "inject.dat").write_text((CASES / name).read_text())
+    figures = post.inject(tmp_path)
+    assert figures["inject_step_mv"] == pytest.approx(injected, abs=1e-6)
+    assert figures["photon_step_mv"] == pytest.approx(photon, abs=1e-6)
+    assert figures["match_pct"] == pytest.approx(abs(injected - photon) / photon * 100, rel=1e-6)
+
+
+def test_wake_settling_time(tmp_path):
+    (tmp_path / "wake.dat").write_text((CASES / "wake_known.dat").read_text())
+    figures = post.wake(tmp_path)
+    assert figures["settle_ns"] == pytest.approx(100 * np.log(50), abs=1.0)
+
+
+def test_settling_needs_a_long_enough_tail():
+    time = np.linspace(0, 500e-9, 501)
+    with pytest.raises(WaveformError, match="too short"):
+        measure.settle_time(time, np.zeros_like(time), 100e-9, 2e-3)
+
+
+def test_command_line_fails_on_a_bad_file(tmp_path, capsys):
+    (tmp_path / "count.dat").write_text((CASES / "count_garbled.dat").read_text())
+    assert post.main(["post", "count", str(tmp_path)]) == 1
+    assert "not a number" in capsys.readouterr().err
