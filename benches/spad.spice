@@ -1,4 +1,4 @@
-.subckt spad CATHODE ANODE TRIG VSUB
+.subckt spad CATHODE ANODE TRIG
 .param breakdown_27c = 12.7
 .param breakdown_tc = 0.01
 .param series_ohm = 1k
@@ -6,17 +6,21 @@
 
 * JUNCTIONS
 Cjunction CATHODE ANODE 30f
-Cwell CATHODE VSUB 50f
+* the well faces the substrate, which is ground in every bench
+Cwell CATHODE 0 50f
 
 * AVALANCHE CURRENT
+* Excess bias over the 1 kOhm series resistance, rounded over 5 mV near
+* breakdown so that the solver sees no corner.
 Bexcess excess 0 V = v(CATHODE, ANODE) - (breakdown_27c + breakdown_tc*(temper - 27))
-Bcurrent current 0 V = max(v(excess), 0) / series_ohm
-Bavalanche CATHODE ANODE I = v(state) * max(v(excess), 0) / series_ohm
+Bcurrent current 0 V = 5m * ln(1 + exp(v(excess) / 5m)) / series_ohm
+Bavalanche CATHODE ANODE I = v(state) * v(current)
 
 * LATCH STATE
 * Set by the trigger, held while the current exceeds the latching current.
-* The RC keeps the state continuous, so the solver sees no step.
-Bset target 0 V = (v(TRIG) > 0.5 || (v(state) > 0.5 && v(current) > latch_current)) ? 1 : 0
+* Smooth steps and a 20 ps time constant keep the state continuous.
+Bset target 0 V = 1 - (1 - 0.5*(1 + tanh((v(TRIG) - 0.5) / 0.05)))
++ * (1 - 0.5*(1 + tanh((v(state) - 0.5) / 0.05)) * 0.5*(1 + tanh((v(current) - latch_current) / 1u)))
 Rstate target state 10k
-Cstate state 0 1f
+Cstate state 0 2f
 .ends

@@ -29,6 +29,8 @@ def count(folder):
     median = np.median(col_steps)
     early = col_steps[:EARLY_STEPS]
     early_counted = int(np.count_nonzero((early >= 0.5 * median) & (early <= 1.5 * median))) if median > 0 else 0
+    counting = time >= events[0] - 2e-9
+    col_min = float(np.min(col[counting]))
     first = np.mean(store_steps[:ENDS_STEPS])
     last = np.mean(store_steps[-ENDS_STEPS:])
     return {
@@ -37,8 +39,8 @@ def count(folder):
         "early_counted": early_counted,
         "col_step_mv": float(median) * 1e3,
         "col_swing_mv": float(col_levels[0] - col_levels[-1]) * 1e3,
-        "col_min_v": float(np.min(col)),
-        "col_margin_mv": (float(np.min(col)) - COLUMN_COMPLIANCE_V) * 1e3,
+        "col_min_v": col_min,
+        "col_margin_mv": (col_min - COLUMN_COMPLIANCE_V) * 1e3,
         "store_step_first_mv": float(first) * 1e3,
         "store_step_last_mv": float(last) * 1e3,
         "step_fs_pct": abs(last / first - 1.0) * 100.0,
@@ -70,6 +72,57 @@ def inject(folder):
     }
 
 
+def pulse_widths(time, pulse, expected):
+    """Width of each high pulse at half swing; exactly `expected` of them."""
+    half = 0.5 * (np.min(pulse) + np.max(pulse))
+    rises = crossings(time, pulse, half, rising=True)
+    falls = crossings(time, pulse, half, rising=False)
+    if len(rises) != expected or len(falls) != expected or np.any(falls < rises):
+        raise WaveformError(f"expected {expected} whole pulses, found {len(rises)} rising and {len(falls)} falling edges")
+    return falls - rises
+
+
+def packet_width(folder):
+    widths, packets = [], []
+    for name in ("packet_width_nominal.dat", "packet_width_short.dat"):
+        time, (store, trig, pulse) = read_wrdata(folder / name, ["store", "trig", "pulse"])
+        events = measure.event_times(time, trig, PACKET_EVENTS)
+        packets.append(np.mean(measure.steps(measure.staircase_levels(time, store, events))))
+        widths.append(np.mean(pulse_widths(time, pulse, PACKET_EVENTS)))
+    if abs(widths[0] - widths[1]) < 0.1 * widths[0]:
+        raise WaveformError("the two pulse widths are too close to extrapolate")
+    slope = (packets[0] - packets[1]) / (widths[0] - widths[1])
+    intercept = packets[0] - slope * widths[0]
+    return {
+        "width_nominal_ns": widths[0] * 1e9,
+        "width_short_ns": widths[1] * 1e9,
+        "step_nominal_mv": packets[0] * 1e3,
+        "step_short_mv": packets[1] * 1e3,
+        "intercept_pct": abs(intercept / packets[0]) * 100.0,
+    }
+
+
+SPACING_EVENTS = 16
+
+
+def spacing(folder):
+    time, (store, trig) = read_wrdata(folder / "spacing.dat", ["store", "trig"])
+    events = measure.event_times(time, trig, SPACING_EVENTS)
+    gaps = np.diff(events)
+    store_steps = measure.steps(measure.staircase_levels(time, store, events))
+    # step k belongs to event k; its gap is the one before it
+    since = np.r_[np.nan, gaps]
+    near = store_steps[np.abs(since - 100e-9) < 5e-9]
+    far = store_steps[np.abs(since - 160e-9) < 5e-9]
+    if len(near) < 4 or len(far) < 4:
+        raise WaveformError("spacing run lacks events 100 ns and 160 ns after the one before")
+    return {
+        "step_100ns_mv": float(np.mean(near)) * 1e3,
+        "step_160ns_mv": float(np.mean(far)) * 1e3,
+        "spacing_pct": abs(np.mean(far) / np.mean(near) - 1.0) * 100.0,
+    }
+
+
 def wake(folder):
     time, (col, pd) = read_wrdata(folder / "wake.dat", ["col", "pd"])
     release = crossings(time, pd, 0.5 * (np.min(pd) + np.max(pd)), rising=False)
@@ -79,7 +132,8 @@ def wake(folder):
     return {"settle_ns": settle * 1e9}
 
 
-BENCHES = {"count": count, "packet": packet, "inject": inject, "wake": wake}
+BENCHES = {"count": count, "packet": packet, "inject": inject, "wake": wake,
+           "packet_width": packet_width, "spacing": spacing}
 
 
 def main(argv):

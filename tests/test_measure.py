@@ -124,3 +124,29 @@ def test_command_line_fails_on_a_bad_file(tmp_path, capsys):
     (tmp_path / "count.dat").write_text((CASES / "count_garbled.dat").read_text())
     assert post.main(["post", "count", str(tmp_path)]) == 1
     assert "not a number" in capsys.readouterr().err
+
+
+def test_zero_width_intercept(tmp_path):
+    for name in ("packet_width_nominal.dat", "packet_width_short.dat"):
+        (tmp_path / name).write_text((CASES / name).read_text())
+    figures = post.packet_width(tmp_path)
+    assert figures["width_nominal_ns"] == pytest.approx(8.0, abs=0.01)
+    assert figures["width_short_ns"] == pytest.approx(4.0, abs=0.01)
+    assert figures["intercept_pct"] == pytest.approx(0.4 / 4.0 * 100, abs=0.2)
+
+
+def test_widths_too_close_are_rejected(tmp_path):
+    for name in ("packet_width_nominal.dat", "packet_width_short.dat"):
+        (tmp_path / name).write_text((CASES / "packet_width_nominal.dat").read_text())
+    with pytest.raises(WaveformError, match="too close"):
+        post.packet_width(tmp_path)
+
+
+@pytest.mark.parametrize("name,near,far", [("spacing_far_larger.dat", 4.0, 4.12),
+                                           ("spacing_far_smaller.dat", 4.12, 4.0)])
+def test_spacing_in_either_order(name, near, far, tmp_path):
+    (tmp_path / "spacing.dat").write_text((CASES / name).read_text())
+    figures = post.spacing(tmp_path)
+    assert figures["step_100ns_mv"] == pytest.approx(near, abs=1e-6)
+    assert figures["step_160ns_mv"] == pytest.approx(far, abs=1e-6)
+    assert figures["spacing_pct"] == pytest.approx(abs(far / near - 1) * 100, rel=1e-6)

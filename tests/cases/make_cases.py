@@ -97,6 +97,24 @@ def main():
         write(name, {"time": time, "store": store, "inj": marker(time, inj_events, 10e-9),
                      "trig": marker(time, photon_events)})
 
+    # packet 0.45 mV/ns with a 0.4 mV intercept, at 8 ns and 4 ns
+    events = FIRST + SPACING * np.arange(4)
+    time = np.arange(0.0, events[-1] + 2 * SPACING, 0.5e-9)
+    for name, width in (("packet_width_nominal.dat", 8e-9), ("packet_width_short.dat", 4e-9)):
+        size = 0.4e-3 + 0.45e-3 * width * 1e9
+        write(name, {"time": time, "store": staircase(time, events, [size] * 4, RESET_V),
+                     "trig": marker(time, events),
+                     "pulse": marker(time, events + 3e-9, width=width)})
+
+    # steps after 100 ns and after 160 ns, each way round
+    for name, near, far in (("spacing_far_larger.dat", 4.0e-3, 4.12e-3),
+                            ("spacing_far_smaller.dat", 4.12e-3, 4.0e-3)):
+        events = np.r_[0.5e-6 + 100e-9 * np.arange(8), 1.36e-6 + 160e-9 * np.arange(8)]
+        time = np.arange(0.0, 2.7e-6, SAMPLE)
+        sizes = np.r_[np.full(8, near), np.full(8, far)]
+        write(name, {"time": time, "store": staircase(time, events, sizes, RESET_V),
+                     "trig": marker(time, events)})
+
     # first-order settling: 100 mV away at release, 100 ns time constant,
     # so it enters 2 mV after 100 ns * ln(50) = 391.2 ns
     release = 1e-6

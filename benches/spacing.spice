@@ -1,0 +1,34 @@
+spacing: packets of events 100 ns and 160 ns after the one before
+.include $ROOT/benches/spad.spice
+.include $ROOT/benches/biasgen.spice
+.include $ROOT/cells/pixel.spice
+.include $ROOT/benches/fixture.spice
+
+* LOGIC
+Vrst rst_drive 0 pwl(0 0 0.2u 0 0.2002u {vdd})
+Rrst rst_drive rst_n 1k
+Vsel sel_drive 0 pwl(0 0 0.1u 0 0.1002u {vdd})
+Rsel sel_drive sel 1k
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+Vstby stby_drive 0 0
+Rstby stby_drive stby 1k
+Vinj inj_drive 0 0
+Rinj inj_drive inj 1k
+
+* PHOTONS
+* eight at 100 ns, then eight at 160 ns
+Vtrig trig trig_slow pulse(0 1 0.5u 50p 50p 200p 100n 8)
+Vtrig_slow trig_slow 0 pulse(0 1 1.36u 50p 50p 200p 160n 8)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xpix.store) v(trig)
+tran 0.2n 2.7u 0 1n
+let store = v(xpix.store)
+let trig = v(trig)
+wrdata spacing.dat store trig
+.endc
+.end
