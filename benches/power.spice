@@ -27,15 +27,19 @@ Vtrig_standby trig_standby 0 pulse(0 1 53u 50p 50p 200p 100u 1)
 .control
 set num_threads=1
 save vdd#branch vq#branch v(xpix.store)
-tran 1n 58u 0 10n
+tran 0.2n 58u 0 1n
 let isupply = -(vdd#branch + vq#branch)
 meas tran iframe avg isupply from=22u to=42u
 meas tran ipd avg isupply from=47u to=52u
+* Counting goes on while PD is high: 18 events fall between 22.4 and 39.9 us.
+meas tran store_frame_start find v(xpix.store) at=22.4u
+meas tran store_frame_end find v(xpix.store) at=39.9u
 meas tran store_before find v(xpix.store) at=52.9u
 meas tran store_after find v(xpix.store) at=57.5u
 let idd_ua = iframe * 1e6
 let ipd_na = ipd * 1e9
 let standby_event_mv = (store_before - store_after) * 1000
-print idd_ua ipd_na standby_event_mv
+let pd_high_step_mv = (store_frame_start - store_frame_end) * 1000 / 18
+print idd_ua ipd_na standby_event_mv pd_high_step_mv
 .endc
 .end
