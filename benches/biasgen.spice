@@ -70,16 +70,20 @@ XNw4 gpw gpw VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=
 * Extra diode current for the zero-width extrapolation runs; zero otherwise
 Ipwtrim VDD gpw {4*pw_trim}
 
-* VCAS, 1 UNIT INTO 5 CASCODE REPLICAS ON AN LVT DIODE
+* VCAS, 256 UNITS INTO 1280 CASCODE REPLICAS ON AN LVT DIODE
 * The pixel's tail node sits at this diode's voltage, 0.27 V at ff_hot to 0.44 V
 * at ss_cold, enough for Mdis to stay saturated.
-XPc1 gcas pref VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNc1 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XNc2 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XNc3 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XNc4 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XNc5 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XNct ctail ctail VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
+* VCAS also charges the cascode gates, about 20 fC a pixel at each event, and a
+* diode only sinks. The branch therefore runs at 128 uA, well above the 32 uA
+* that a row firing every 160 ns draws on average. The m= copies share one
+* mismatch draw, which here only moves VCAS for the whole array.
+XPc1 gcas pref VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=256
+XNc1 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=256
+XNc2 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=256
+XNc3 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=256
+XNc4 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=256
+XNc5 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=256
+XNct ctail ctail VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6 m=256
 
 * VQB, REPLICA OF THE QUENCH PMOS AT ABOUT 10 UA
 XPq1 gqn pref VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -116,21 +120,48 @@ XNbc2 gbn gbn bmid2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.244 as=0.2
 XNbs2 bmid2 gbn bsrc2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.105 as=0.122 pd=0.42 ps=1.42
 XNbw2 bsrc2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* LINES TO THE PIXEL
-* Decoupling at the generator, then a column-long met1 line (estimate: 2.56 mm
-* of 0.14 um met1), then the other pixels' static gate load (estimate).
+* GENERATOR DECOUPLING
 XCdqb gqb VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCdpw gpw VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCddis gdis VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCdcas gcas VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XCdbn gbn VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-Rlqb gqb VQB sky130_fd_pr__res_generic_m1 w=0.14 l=2560
-Rlpw gpw VPW sky130_fd_pr__res_generic_m1 w=0.14 l=2560
-Rldis gdis VDIS sky130_fd_pr__res_generic_m1 w=0.14 l=2560
-Rlcas gcas VCAS sky130_fd_pr__res_generic_m1 w=0.14 l=2560
 Rlbn gbn VBN sky130_fd_pr__res_generic_m1 w=0.14 l=2560
+
+* EDGE BUS
+* Each pixel line runs down its own column from a bus along the array edge, so
+* only the bus sees a whole row. The bus is 2.56 mm of 10 um met3 with its
+* decoupling at the far end. VCAS and VPW need 1 nF each, because the row's
+* charge stays on the bus for the rest of the pulse and moves the packet.
+Rbus_qb gqb bus_qb sky130_fd_pr__res_generic_m3 w=10 l=2560
+Rbus_pw gpw bus_pw sky130_fd_pr__res_generic_m3 w=10 l=2560
+Rbus_dis gdis bus_dis sky130_fd_pr__res_generic_m3 w=10 l=2560
+Rbus_cas gcas bus_cas sky130_fd_pr__res_generic_m3 w=10 l=2560
+XCbus_qb bus_qb VSS sky130_fd_pr__cap_mim_m3_1 w=224 l=224
+XCbus_pw bus_pw VSS sky130_fd_pr__cap_mim_m3_1 w=707 l=707
+XCbus_dis bus_dis VSS sky130_fd_pr__cap_mim_m3_1 w=224 l=224
+XCbus_cas bus_cas VSS sky130_fd_pr__cap_mim_m3_1 w=707 l=707
+
+* COLUMN OF THE PIXEL UNDER TEST
+* 2.56 mm of 0.14 um met1, then the wire and the column's other pixels (estimate)
+Rlqb bus_qb VQB sky130_fd_pr__res_generic_m1 w=0.14 l=2560
+Rlpw bus_pw VPW sky130_fd_pr__res_generic_m1 w=0.14 l=2560
+Rldis bus_dis VDIS sky130_fd_pr__res_generic_m1 w=0.14 l=2560
+Rlcas bus_cas VCAS sky130_fd_pr__res_generic_m1 w=0.14 l=2560
 Cload_qb VQB VSS 0.5p
 Cload_pw VPW VSS 1p
 Cload_dis VDIS VSS 1p
 Cload_cas VCAS VSS 1p
+
+* OTHER 255 COLUMNS OF THE ROW
+* One lumped line, 255 column lines in parallel (estimate). The inject bench
+* draws the rest of the row's charge at its far end, rest_qb to rest_cas.
+Rrest_qb bus_qb rest_qb sky130_fd_pr__res_generic_m1 w=35.7 l=2560
+Rrest_pw bus_pw rest_pw sky130_fd_pr__res_generic_m1 w=35.7 l=2560
+Rrest_dis bus_dis rest_dis sky130_fd_pr__res_generic_m1 w=35.7 l=2560
+Rrest_cas bus_cas rest_cas sky130_fd_pr__res_generic_m1 w=35.7 l=2560
+Crest_qb rest_qb VSS 127.5p
+Crest_pw rest_pw VSS 255p
+Crest_dis rest_dis VSS 255p
+Crest_cas rest_cas VSS 255p
 .ends

@@ -29,7 +29,8 @@ Xburst test_en logic_reset inj busy vdda 0 injdrive burst_count=16
 * INJ fires the whole row at once, so while the burst runs the other pixels
 * draw the same charge from the bias lines as the pixel under test. Each F
 * source copies the pixel's draw onto a 1 kOhm node (1 mV per uA of the
-* row), and the B source takes that current from the line in the window.
+* row), and the B source takes that current in the window from the far end
+* of the generator's lumped line for the other columns.
 * The 100 fF smooths the copy over 0.1 ns, which keeps the solver's steps
 * reasonable at an avalanche edge and moves no charge.
 Vwindow row_window 0 pwl(0 0 0.4u 0 0.41u 1 3.4u 1 3.41u 0)
@@ -45,10 +46,10 @@ Rcopy_dis copy_dis 0 1k
 Ccopy_dis copy_dis 0 100f
 Rcopy_cas copy_cas 0 1k
 Ccopy_cas copy_cas 0 100f
-Brow_qb vqb_line 0 I = 1m * v(copy_qb) * v(row_window)
-Brow_pw vpw_line 0 I = 1m * v(copy_pw) * v(row_window)
-Brow_dis vdis_line 0 I = 1m * v(copy_dis) * v(row_window)
-Brow_cas vcas_line 0 I = 1m * v(copy_cas) * v(row_window)
+Brow_qb xbias.rest_qb 0 I = 1m * v(copy_qb) * v(row_window)
+Brow_pw xbias.rest_pw 0 I = 1m * v(copy_pw) * v(row_window)
+Brow_dis xbias.rest_dis 0 I = 1m * v(copy_dis) * v(row_window)
+Brow_cas xbias.rest_cas 0 I = 1m * v(copy_cas) * v(row_window)
 
 * PHOTONS
 Vtrig trig 0 pulse(0 1 3.6u 50p 50p 200p 100n 16)

@@ -26,9 +26,11 @@ Vtrig_standby trig_standby 0 pulse(0 1 53u 50p 50p 200p 100u 1)
 
 .control
 set num_threads=1
-save vdd#branch vq#branch v(xpix.store)
+save vdd#branch vq#branch vsense_cas#branch v(xpix.store)
 tran 0.2n 58u 0 1n
-let isupply = -(vdd#branch + vq#branch)
+* The charge that the cascode gates take from VCAS comes from the supply
+* through the array's VCAS source, so it counts here too.
+let isupply = -(vdd#branch + vq#branch) + vsense_cas#branch
 meas tran iframe avg isupply from=22u to=42u
 meas tran ipd avg isupply from=47u to=52u
 * Counting goes on while PD is high: 18 events fall between 22.4 and 39.9 us.

@@ -30,7 +30,9 @@ Vrst rst_drive 0 PULSE(0 {vdd} 5n 200p 200p 100u 200u)
 Rrst rst_drive rst_n 1k
 
 * AVALANCHE
-Vtrig trigger 0 PULSE(0 1 20n 50p 50p 300p)
+* The operating point can leave the one-shot's latch set, and that start-up
+* pulse clears itself within about 25 ns, so the avalanche comes at 200 ns.
+Vtrig trigger 0 PULSE(0 1 200n 50p 50p 300p)
 Xspad spad vneg trigger spad
 
 .csparam vdd={vdd}
@@ -40,16 +42,16 @@ Xspad spad vneg trigger spad
 .control
 set num_threads=1
 save v(spad) v(pulse) v(trigger)
-tran 5p 120n
+tran 5p 300n
 let half = vdd/2
 let armed = vq - 0.1*vex
 
 * EDGES
 * Every later line uses these, so a missing edge voids the run.
 meas tran t_trigger when v(trigger)=0.5 rise=1
-meas tran t_spad when v(spad)=$&armed rise=1 td=20n
-meas tran t_rise when v(pulse)=$&half rise=1 td=20n
-meas tran t_fall when v(pulse)=$&half fall=1 td=20n
+meas tran t_spad when v(spad)=$&armed rise=1 td=199n
+meas tran t_rise when v(pulse)=$&half rise=1 td=199n
+meas tran t_fall when v(pulse)=$&half fall=1 td=199n
 
 * PULSE COUNT
 let above = v(pulse) gt half
@@ -57,7 +59,9 @@ let edges = 0
 let n = 1
 while n < length(above)
   if above[n] > above[n-1]
-    let edges = edges + 1
+    if time[n] > 199e-9
+      let edges = edges + 1
+    end
   end
   let n = n + 1
 end

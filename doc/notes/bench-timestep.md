@@ -11,3 +11,5 @@ With the default relative tolerance, the solver's truncation control lets the ch
 ## Fix
 
 The configuration sets reltol to 1e-4 for every simulation. The step then reads 3.831 mV at a 1 ns largest step and 3.833 mV at 0.2 ns, within 0.2% of the 20 ps result, and the benches keep a 1 ns largest step. The hold bench needs a 1 ns step through its 128 events as well; with 20 ns its full-scale level was 243 mV instead of 448 mV.
+
+The power bench first ran with a 10 ns largest step over its 58 us, and the solver stepped clean over three of the 200 ps trigger pulses, so three events were never fired and the frame current read low. It now keeps the same 1 ns largest step as the other benches.
