@@ -51,7 +51,8 @@ back. A row marked pending is not built yet and stands in the pending list.
      - serious
      - Column source saturated down to 0.35 V, follower overdrive 50 mV or
        less.
-     - ``count`` bench, row ``column_headroom`` beside ``inl``
+     - ``count`` bench, row ``column_headroom`` beside ``inl``. The margin
+       at ss_cold is 9.7 mV against 50 mV, so the row is pending.
    * - 6
      - A continuously running sink in every pixel alone exceeds the
        power-down current.
@@ -103,7 +104,7 @@ back. A row marked pending is not built yet and stands in the pending list.
      - serious
      - Standby grounds VDIS only and keeps VPW biased, so every pulse ends.
      - ``power`` bench fires an avalanche in standby at ff_hot, row
-       ``standby_event``
+       ``standby_event`` (1.45 mV)
    * - 14
      - INL and droop are specified on the extracted layout, but only a
        schematic configuration exists.
@@ -117,11 +118,16 @@ back. A row marked pending is not built yet and stands in the pending list.
      - serious
      - PD acts on the column source only. A separate array standby input of
        the generator switches VDIS.
-     - ``power`` bench counts through PD-high frames
+     - ``power`` bench counts through the PD-high part of each frame, row
+       ``counting_in_pd``
    * - 16
      - A burst fires a whole row on shared bias lines, so VCAS dips far more
-       than for a single photon and the injected step differs.
+       than for a single photon and the injected step differs. Simulated with
+       a single line per bias, the row took VCAS down by 0.8 V and both steps
+       vanished.
      - serious
-     - The inject bench loads VCAS, VPW and VDIS with a full row's charge
-       during the burst.
-     - ``inject`` bench, row ``inject_match``
+     - The inject bench copies the pixel's draw on VQB, VPW, VDIS and VCAS
+       onto 255 other column lines during the burst. Bias lines run down the
+       columns from an edge bus with 1 nF on VCAS and VPW and 100 pF on VQB
+       and VDIS, and the VCAS source can supply a row burst.
+     - ``inject`` bench, row ``inject_match`` (0.97% worst, at ff_hot)

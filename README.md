@@ -54,7 +54,7 @@ capacitor rather than on the absolute current or the mobility.
 | VQ | supply | equal to VDD | quench supply |
 | SPAD | analog | VQ - 1.2 V to VQ | SPAD cathode |
 | VQB | bias | about 1.1 V below VQ | quench current near 10 uA |
-| VPW, VDIS | bias | NMOS gate levels | from one reference, I_DIS / I_PW = 1/45 |
+| VPW, VDIS | bias | NMOS gate levels | from one reference, I_DIS / I_PW = 1/42.5 |
 | VCAS | bias | about 1.2 V at tt | cascode gate high level |
 | INJ | logic in | 1.8 V | from the burst generator through a row driver |
 | RST_N, SEL | logic in | 1.8 V | RST_N resets while low |
@@ -67,7 +67,71 @@ stays biased in standby, so an avalanche there still ends its pulse.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet) and from
+the sign-off run `signoff run signoff/noatally.toml` of this revision, which
+CI repeats, except the rearm row, whose figures come from `make bench
+BENCH=rearm CORNER=...` after its trigger was moved. Nothing here comes from
+an extracted layout or from the model, which is not built yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| INL over 0 to 128 counts | 2% of full scale | 0.47% | 0.28% | 0.64% | met |
+| Counted (0.5 to 1.5 median steps) | 128 of 128 | 128 | 128 | 128 | met |
+| Step at the storage node | 3.8 to 4.2 mV at tt | 4.00 mV | | | met |
+| Step spread, sigma/mean, 30 samples | 4% (stretch 2%) | 3.06% | | | met, stretch missed |
+| Injected against photon step | 3% | 0.74% | 0.04% | 0.97% | met |
+| Re-arm | 50 ns | 12.6 ns | 12.7 ns | 12.5 ns | met |
+| Droop over 100 us, worst of reset and full scale | 4 mV at ff_hot | | | 3.05 mV | met |
+| Wake, COL within 2 mV after PD release | 1 us | 249 ns | 210 ns | 261 ns | met |
+| Average supply, 1 Mcount/s, 10% readout | 1.2 uA at tt | 0.917 uA | | | met |
+| Power-down current | 50 nA at ff_hot | | | 1.55 nA | met |
+| Read noise, estimate from .noise and kT/C | 0.5 mV (stretch) | 0.18 mV | 0.17 mV | 0.20 mV | met |
+| Model against transistors after 128 counts | 5 mV | | | | not built |
+| Burst generator bench, reset test, flow | 0 failures, slack 0 | | | | not built |
+
+The project's own rows, from the design review:
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Packet charge at zero pulse width | 10% of the packet | 2.9% | 1.9% | 3.9% | met |
+| Step near full scale against near reset | 1% | 0.31% | 0.41% | 0.60% | met |
+| Step 160 ns against 100 ns after the last event | 1% at ff_hot | | | 0.07% | met |
+| COL above the column source's 0.35 V compliance | 50 mV | 294 mV | 9.7 mV | 566 mV | missed at ss_cold, pending |
+| First 20 counts after reset counted | 20 | 20 | 20 | 20 | met |
+| Avalanche in standby, storage change | 4 mV at ff_hot | | | 1.45 mV | met |
+| Mean step while PD is high | 3.2 to 4.8 mV | 3.94 mV | | 3.51 mV | met |
+
+Every row that is not met, and every part not built yet, stands in
+signoff/pending with its reason. The `signoff run` verdict stays SIGNOFF OPEN
+until that list is empty.
+
+## Array requirements
+
+The pixel relies on the imager's array bias generator, which is not part of
+the IP. The bench's generator (benches/biasgen.spice) shows one way to build
+it, and the figures above assume the following.
+
+- VDIS and VPW come from one reference current, with I_DIS / I_PW = 1/42.5
+  (100 nA and 4.25 uA). Diode replicas of Mdis (W 0.6, L 20) and of the
+  one-shot's VPW device (W 3, L 4) set the two gate levels.
+- VCAS sits at a thick-oxide cascode replica (W 0.84, L 3, 100 nA) stacked on
+  a diode that puts the sink's tail node between 0.27 V and 0.44 V. The
+  cascode gates draw about 20 fC from VCAS at every event, so the VCAS source
+  must supply current: 32 uA for a row of 256 firing every 160 ns in test
+  mode, and about 20 nA for every pixel counting at 1 Mcount/s.
+- Every bias line runs down its own column from a bus at the array edge. A
+  row-wide INJ burst then loads each column line with one pixel, as a photon
+  does. The buses carry 1 nF of MIM decoupling on VCAS and VPW and 100 pF on
+  VQB and VDIS for a row of 256 pixels. A bias line along a row is not
+  allowed.
+- VBN comes from replicas of the column source's own stack at 5 uA each.
+- Array standby grounds VDIS only. PD acts on the column source only.
+
+## Readout
+
+The select edge moves STORE by 10 to 15 mV through the follower's gate-source
+capacitance, with no loss of charge. Read COL with SEL held high, pulse RST_N,
+and read COL again in the same select window. The difference is the count.
 
 ## Set-up and use
 

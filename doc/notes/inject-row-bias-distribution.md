@@ -28,7 +28,7 @@ The bench's bias generator now models the array routing.
 
 Photon events use the same line model with the copy switched off, so the other columns' capacitance is present in both cases.
 
-The inject bench gave these results (schematic, 16 injected events then 16 avalanches). The last three rows are the proposed generator, run after a change to the follower that moved the steps themselves by about 0.6% but not the comparison. The earlier rows used the follower before that change.
+The inject bench gave these results while the bus was sized (schematic, 16 injected events then 16 avalanches). The last three rows used a follower with its body tied to its source, which was later reverted; it moved both steps by about 0.6% and not their match.
 
 | Bus MIM on VCAS and VPW | Bus MIM on VQB and VDIS | VCAS source | Corner | match_pct | Injected step | Photon step |
 |---|---|---|---|---|---|---|
@@ -61,6 +61,8 @@ The error scales with the charge of one row event over the capacitance on the bu
 
 The row length is 256. A bias line that runs along the row, so that one line carries a whole row burst, is not allowed. A class-A replica covers one row in test mode. For the whole array counting photons, VCAS needs a buffered source.
 
+With the committed circuits and the 1 nF and 100 pF buses, the sign-off run gives a match of 0.74% at tt, 0.04% at ss_cold and 0.97% at ff_hot, and the standby event row at ff_hot holds (1.45 mV against 4 mV).
+
 ## Not done
 
-No change was made to the pixel. The VCAS charge is mostly the cascode gate charge, which the packet's make-before-break needs. Sharing charge between the two gates would leave both below the conduction level for a moment, and a smaller swing would need a second low level inside each pixel. Neither was simulated. Of the other benches, only the power bench was run with the new bias generator, at tt, where every row held (0.90 uA supply, 0.19 nA power-down, -0.23 mV standby event). The larger capacitance on VDIS (about 365 pF with the other columns) slows its recovery from standby through the generator's 1 uA, and the standby event row at ff_hot has not been run.
+No change was made to the pixel. The VCAS charge is mostly the cascode gate charge, which the packet's make-before-break needs. Sharing charge between the two gates would leave both below the conduction level for a moment, and a smaller swing would need a second low level inside each pixel. Neither was simulated. The larger capacitance on VDIS (about 365 pF with the other columns) slows its recovery from standby through the generator's 1 uA.
