@@ -67,11 +67,11 @@ stays biased in standby, so an avalanche there still ends its pulse.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and from
-the sign-off run `signoff run signoff/noatally.toml` of this revision, which
-CI repeats, except the rearm row, whose figures come from `make bench
-BENCH=rearm CORNER=...` after its trigger was moved. Nothing here comes from
-an extracted layout or from the model, which is not built yet.
+Every figure below is from the schematic (no layout is drawn yet), taken
+from the sign-off run `signoff run signoff/noatally.toml` that `.ci/run`
+made on a clean clone of this revision (verdict SIGNOFF OPEN, every open item
+in signoff/pending). Nothing here comes from an extracted layout or from the
+model, which is not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
