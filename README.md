@@ -46,25 +46,6 @@ capacitor rather than on the absolute current or the mobility.
 | pixel | cells/pixel.spice | The five pixel blocks wired together |
 | burst | rtl/burst.sv | Injection burst generator (first cut) |
 
-## Pins
-
-| Pin | Kind | Level | Notes |
-|---|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V | |
-| VQ | supply | equal to VDD | quench supply |
-| SPAD | analog | VQ - 1.2 V to VQ | SPAD cathode |
-| VQB | bias | about 1.1 V below VQ | quench current near 10 uA |
-| VPW, VDIS | bias | NMOS gate levels | from one reference, I_DIS / I_PW = 1/42.5 |
-| VCAS | bias | about 1.2 V at tt | cascode gate high level |
-| INJ | logic in | 1.8 V | from the burst generator through a row driver |
-| RST_N, SEL | logic in | 1.8 V | RST_N resets while low |
-| COL | analog out | about 0.5 to 1.5 V | |
-| PD, VBN | column logic in, bias | | PD high powers the column source down |
-
-PD acts on the column source only, and the pixel keeps counting while PD is
-high. The array bias generator's own standby input grounds VDIS alone. VPW
-stays biased in standby, so an avalanche there still ends its pulse.
-
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), taken
@@ -132,6 +113,25 @@ it, and the figures above assume the following.
 The select edge moves STORE by 10 to 15 mV through the follower's gate-source
 capacitance, with no loss of charge. Read COL with SEL held high, pulse RST_N,
 and read COL again in the same select window. The difference is the count.
+
+## Pins
+
+| Pin | Kind | Level | Notes |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | |
+| VQ | supply | equal to VDD | quench supply |
+| SPAD | analog | VQ - 1.2 V to VQ | SPAD cathode |
+| VQB | bias | about 1.1 V below VQ | quench current near 10 uA |
+| VPW, VDIS | bias | NMOS gate levels | from one reference, I_DIS / I_PW = 1/42.5 |
+| VCAS | bias | about 1.2 V at tt | cascode gate high level |
+| INJ | logic in | 1.8 V | from the burst generator through a row driver |
+| RST_N, SEL | logic in | 1.8 V | RST_N resets while low |
+| COL | analog out | about 0.5 to 1.5 V | |
+| PD, VBN | column logic in, bias | | PD high powers the column source down |
+
+PD acts on the column source only, and the pixel keeps counting while PD is
+high. The array bias generator's own standby input grounds VDIS alone. VPW
+stays biased in standby, so an avalanche there still ends its pulse.
 
 ## Set-up and use
 
