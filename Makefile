@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/noatally.toml
 CORNER ?= tt
 
-.PHONY: setup count test signoff bench cases crossings clean
+.PHONY: setup count test signoff bench cases clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt

@@ -31,20 +31,27 @@ def staircase_levels(time, signal, events, guard=2e-9):
     return sample(time, signal, ends)
 
 
+def staircase_steps(time, signal, events, guard=2e-9):
+    """Step of each event, from the levels around it."""
+    return steps(staircase_levels(time, signal, events, guard))
+
+
 def steps(levels):
     """Size of each step of a falling staircase; a rise gives a negative step."""
     levels = np.asarray(levels)
     return levels[:-1] - levels[1:]
 
 
-def counted(step_sizes, low=0.5, high=1.5):
+def counted(step_sizes, low=0.5, high=1.5, median=None):
     """Steps that lie within low to high times the median step.
 
-    A median that is not positive means the output moved the wrong way or
-    not at all, and then nothing counts.
+    The median is that of the steps given, unless one is passed in. A median
+    that is not positive means the output moved the wrong way or not at all,
+    and then nothing counts.
     """
     step_sizes = np.asarray(step_sizes)
-    median = np.median(step_sizes)
+    if median is None:
+        median = np.median(step_sizes)
     if median <= 0:
         return 0
     inside = (step_sizes >= low * median) & (step_sizes <= high * median)

@@ -24,11 +24,10 @@ def count(folder):
     time, (col, store, trig) = read_wrdata(folder / "count.dat", ["col", "store", "trig"])
     events = measure.event_times(time, trig, COUNT_EVENTS)
     col_levels = measure.staircase_levels(time, col, events)
-    store_steps = measure.steps(measure.staircase_levels(time, store, events))
+    store_steps = measure.staircase_steps(time, store, events)
     col_steps = measure.steps(col_levels)
     median = np.median(col_steps)
-    early = col_steps[:EARLY_STEPS]
-    early_counted = int(np.count_nonzero((early >= 0.5 * median) & (early <= 1.5 * median))) if median > 0 else 0
+    early_counted = measure.counted(col_steps[:EARLY_STEPS], median=median)
     counting = time >= events[0] - 2e-9
     col_min = float(np.min(col[counting]))
     first = np.mean(store_steps[:ENDS_STEPS])
@@ -50,7 +49,7 @@ def count(folder):
 def packet(folder):
     time, (store, trig) = read_wrdata(folder / "packet.dat", ["store", "trig"])
     events = measure.event_times(time, trig, PACKET_EVENTS)
-    store_steps = measure.steps(measure.staircase_levels(time, store, events))
+    store_steps = measure.staircase_steps(time, store, events)
     return {
         "step_mv": float(np.mean(store_steps)) * 1e3,
         "first_step_pct": (store_steps[0] / np.mean(store_steps[1:]) - 1.0) * 100.0,
@@ -63,8 +62,8 @@ def inject(folder):
     photons = measure.event_times(time, trig, INJECT_EVENTS)
     if photons[0] < injected[-1]:
         raise WaveformError("photon events overlap the injected burst")
-    injected_steps = measure.steps(measure.staircase_levels(time, store, injected))
-    photon_steps = measure.steps(measure.staircase_levels(time, store, photons))
+    injected_steps = measure.staircase_steps(time, store, injected)
+    photon_steps = measure.staircase_steps(time, store, photons)
     return {
         "match_pct": measure.match_percent(photon_steps, injected_steps),
         "inject_step_mv": float(np.mean(injected_steps)) * 1e3,
@@ -87,7 +86,7 @@ def packet_width(folder):
     for name in ("packet_width_nominal.dat", "packet_width_short.dat"):
         time, (store, trig, pulse) = read_wrdata(folder / name, ["store", "trig", "pulse"])
         events = measure.event_times(time, trig, PACKET_EVENTS)
-        packets.append(np.mean(measure.steps(measure.staircase_levels(time, store, events))))
+        packets.append(np.mean(measure.staircase_steps(time, store, events)))
         widths.append(np.mean(pulse_widths(time, pulse, PACKET_EVENTS)))
     if abs(widths[0] - widths[1]) < 0.1 * widths[0]:
         raise WaveformError("the two pulse widths are too close to extrapolate")
@@ -109,7 +108,7 @@ def spacing(folder):
     time, (store, trig) = read_wrdata(folder / "spacing.dat", ["store", "trig"])
     events = measure.event_times(time, trig, SPACING_EVENTS)
     gaps = np.diff(events)
-    store_steps = measure.steps(measure.staircase_levels(time, store, events))
+    store_steps = measure.staircase_steps(time, store, events)
     # step k belongs to event k; its gap is the one before it
     since = np.r_[np.nan, gaps]
     near = store_steps[np.abs(since - 100e-9) < 5e-9]
