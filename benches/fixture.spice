@@ -11,7 +11,7 @@ Bneg vneg 0 V = {vq} - 12.7 - 0.01*(temper - 27) - {vex}
 * Zero-volt sources between each line and the pixel read the pixel's own
 * draw, which the inject bench repeats for the rest of the row.
 .param pw_trim = 0
-Xbias vqa vdda 0 stby vqb_line vpw_line vdis_line vcas_line vbn biasgen pw_trim={pw_trim}
+Xbias vqa vdda 0 vqb_line vpw_line vdis_line vcas_line vbn biasgen pw_trim={pw_trim}
 Vsense_qb vqb_line vqb 0
 Vsense_pw vpw_line vpw 0
 Vsense_dis vdis_line vdis 0
@@ -26,4 +26,4 @@ Ccolumn col 0 2p
 Xload col pd vbn vdd 0 colload
 
 * PIXEL UNDER TEST
-Xpix vdd 0 vq spad vqb inj vpw vdis vcas rst_n sel col pixel
+Xpix vdd 0 vq spad vqb inj vpw vdis vcas stby_n rst_n sel col pixel

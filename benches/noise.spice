@@ -17,9 +17,7 @@ Noatally read noise of the selected follower and column load
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vq vq 0 {vq}
-Vstandby standby_source 0 0
-Rstandby standby_source standby 1k
-Xbias vq vdd 0 standby vqb vpw vdis vcas vbn biasgen
+Xbias vq vdd 0 vqb vpw vdis vcas vbn biasgen
 
 * STORAGE LEVEL
 Vstore store 0 dc {vdd} ac 1

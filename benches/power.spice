@@ -7,15 +7,15 @@ power: frames at 1 Mcount/s with 10% readout, then power-down and an avalanche i
 * LOGIC
 * Two 20 us frames from 2 us: reset for 0.2 us, count, read out for the last
 * 2 us. Counting goes on while the column is powered down. At 42 us the array
-* enters standby (PD and STBY high) and leaves it at 55 us.
+* enters standby (PD high, STBY_N low) and leaves it at 55 us.
 Vrst rst_drive 0 pwl(0 0 1u 0 1.0002u {vdd} 22u {vdd} 22.0002u 0 22.2u 0 22.2002u {vdd})
 Rrst rst_drive rst_n 1k
 Vsel sel_drive 0 pwl(0 0 20u 0 20.0002u {vdd} 22u {vdd} 22.0002u 0 40u 0 40.0002u {vdd} 42u {vdd} 42.0002u 0)
 Rsel sel_drive sel 1k
 Vpd pd_drive 0 pwl(0 {vdd} 20u {vdd} 20.0002u 0 22u 0 22.0002u {vdd} 40u {vdd} 40.0002u 0 42u 0 42.0002u {vdd} 55u {vdd} 55.0002u 0)
 Rpd pd_drive pd 1k
-Vstby stby_drive 0 pwl(0 0 42u 0 42.0002u {vdd} 55u {vdd} 55.0002u 0)
-Rstby stby_drive stby 1k
+Vstby stby_drive 0 pwl(0 {vdd} 42u {vdd} 42.0002u 0 55u 0 55.0002u {vdd})
+Rstby stby_drive stby_n 1k
 Vinj inj_drive 0 0
 Rinj inj_drive inj 1k
 

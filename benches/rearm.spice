@@ -13,8 +13,7 @@ Rneg vneg_source vneg 100
 Cneg vneg 0 10p
 
 * BIAS
-Vstby stby 0 0
-Xbias vq vdd 0 stby vqb vpw vdis vcas vbn biasgen
+Xbias vq vdd 0 vqb vpw vdis vcas vbn biasgen
 
 * PIXEL FRONT END AND ONE-SHOT
 Xfrontend vq vqb spad det inj vdd 0 frontend
@@ -24,7 +23,9 @@ Rinj inj 0 1k
 
 * NEXT STAGE
 * The sink's gate drivers load PULSE and PULSE_B, and STORE is reset before the event.
-Xsink pulse pulse_b store vdis vcas vdd 0 sink
+Xsink pulse pulse_b store vdis vcas stby_n vdd 0 sink
+Vstby stby_drive 0 {vdd}
+Rstby stby_drive stby_n 1k
 Xstorage store rst_n vdd 0 storage
 Vrst rst_drive 0 PULSE(0 {vdd} 5n 200p 200p 100u 200u)
 Rrst rst_drive rst_n 1k

@@ -15,9 +15,7 @@ Vq vq 0 {vq}
 Bneg vneg 0 V = {vq} - {vex} - (12.7 + 0.01*(temper - 27))
 
 * ARRAY BIAS
-Vstandby standby_source 0 0
-Rstandby standby_source standby 1k
-Xbias vq vdd 0 standby vqb vpw vdis vcas vbn biasgen
+Xbias vq vdd 0 vqb vpw vdis vcas vbn biasgen
 
 * SELECTED PIXEL
 Xspad cathode vneg spad_trigger spad
@@ -28,7 +26,9 @@ Vreset reset_source 0 pwl(0 0 {t_reset_end} 0 {t_reset_end+t_edge} {vdd})
 Rreset reset_source rst_n 1k
 Vselect select_source 0 {vdd}
 Rselect select_source sel 1k
-Xpixel vdd 0 vq cathode vqb inj vpw vdis vcas rst_n sel col pixel
+Vstandby standby_source 0 {vdd}
+Rstandby standby_source stby_n 1k
+Xpixel vdd 0 vq cathode vqb inj vpw vdis vcas stby_n rst_n sel col pixel
 
 * COLUMN
 Ccolumn col 0 2p $ column wire estimate
