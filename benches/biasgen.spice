@@ -11,33 +11,36 @@
 Iref pref VSS {iref}
 XP0 pref pref VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* VDIS, 2 UNITS INTO 10 MDIS REPLICAS
-* Each replica carries the pixel's standby switch, held on, so the current ratio
-* holds. VDIS stays biased through array standby.
+* VDIS, 2 UNITS INTO 25 MDIS REPLICAS
 XPd1 gdis pref VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPd2 gdis pref VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNd1 gdis gdis dsrc1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XSd1 dsrc1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNd2 gdis gdis dsrc2 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XSd2 dsrc2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNd3 gdis gdis dsrc3 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XSd3 dsrc3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNd4 gdis gdis dsrc4 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XSd4 dsrc4 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNd5 gdis gdis dsrc5 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XSd5 dsrc5 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNd6 gdis gdis dsrc6 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XSd6 dsrc6 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNd7 gdis gdis dsrc7 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XSd7 dsrc7 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNd8 gdis gdis dsrc8 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XSd8 dsrc8 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNd9 gdis gdis dsrc9 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XSd9 dsrc9 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNd10 gdis gdis dsrc10 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XSd10 dsrc10 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNd1 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd2 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd3 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd4 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd5 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd6 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd7 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd8 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd9 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd10 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd11 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd12 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd13 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd14 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd15 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd16 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd17 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd18 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd19 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd20 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd21 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd22 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd23 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd24 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNd25 gdis gdis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* VPW, 34 UNITS INTO 4 REPLICAS OF THE ONE-SHOT DEVICE
+* VPW, 34 UNITS INTO 10 REPLICAS OF THE ONE-SHOT DEVICE
 XPw1 gpw pref VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPw2 gpw pref VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPw3 gpw pref VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -76,8 +79,14 @@ XNw1 gpw gpw VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=
 XNw2 gpw gpw VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNw3 gpw gpw VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNw4 gpw gpw VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNw5 gpw gpw VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNw6 gpw gpw VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNw7 gpw gpw VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNw8 gpw gpw VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNw9 gpw gpw VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNw10 gpw gpw VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * Extra diode current for the zero-width extrapolation runs; zero otherwise
-Ipwtrim VDD gpw {4*pw_trim}
+Ipwtrim VDD gpw {10*pw_trim}
 
 * VCAS, 256 UNITS INTO 1280 CASCODE REPLICAS ON AN LVT DIODE
 * The pixel's tail node sits at this diode's voltage, 0.27 V at ff_hot to 0.44 V
@@ -152,25 +161,37 @@ XCbus_dis bus_dis VSS sky130_fd_pr__cap_mim_m3_1 w=224 l=224
 XCbus_cas bus_cas VSS sky130_fd_pr__cap_mim_m3_1 w=707 l=707
 
 * COLUMN OF THE PIXEL UNDER TEST
-* 2.56 mm of 0.14 um met1, then the wire and the column's other pixels (estimate)
+* 2.56 mm of 0.14 um met1 with its wire capacitance, then the column's other
+* 255 pixels, lumped at the pixel under test. Their bias-pin devices are the
+* pixel's own (Mdis and the idle cascode on VCAS, the VPW device idle in triode,
+* the quench PMOS), so the lines carry the real gate load.
 Rlqb bus_qb VQB sky130_fd_pr__res_generic_m1 w=0.14 l=2560
 Rlpw bus_pw VPW sky130_fd_pr__res_generic_m1 w=0.14 l=2560
 Rldis bus_dis VDIS sky130_fd_pr__res_generic_m1 w=0.14 l=2560
 Rlcas bus_cas VCAS sky130_fd_pr__res_generic_m1 w=0.14 l=2560
-Cload_qb VQB VSS 0.5p
-Cload_pw VPW VSS 1p
-Cload_dis VDIS VSS 1p
-Cload_cas VCAS VSS 1p
+Cload_qb VQB VSS 0.5p $ wire estimate
+Cload_pw VPW VSS 0.5p $ wire estimate
+Cload_dis VDIS VSS 0.5p $ wire estimate
+Cload_cas VCAS VSS 1p $ wire and gate-driver junction estimate
+XLcol_dis col_tail VDIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=255
+XLcol_cas VDD VCAS col_tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=255
+XLcol_pw VSS VPW VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=255
+XLcol_qb VQ VQB VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21 m=255
 
 * OTHER 255 COLUMNS OF THE ROW
-* One lumped line, 255 column lines in parallel (estimate). The inject bench
-* draws the rest of the row's charge at its far end, rest_qb to rest_cas.
+* One lumped line, 255 column lines in parallel, with their 65280 pixels'
+* bias-pin devices lumped at its far end. The inject bench draws the rest of
+* the row's charge there, at rest_qb to rest_cas.
 Rrest_qb bus_qb rest_qb sky130_fd_pr__res_generic_m1 w=35.7 l=2560
 Rrest_pw bus_pw rest_pw sky130_fd_pr__res_generic_m1 w=35.7 l=2560
 Rrest_dis bus_dis rest_dis sky130_fd_pr__res_generic_m1 w=35.7 l=2560
 Rrest_cas bus_cas rest_cas sky130_fd_pr__res_generic_m1 w=35.7 l=2560
-Crest_qb rest_qb VSS 127.5p
-Crest_pw rest_pw VSS 255p
-Crest_dis rest_dis VSS 255p
-Crest_cas rest_cas VSS 255p
+Crest_qb rest_qb VSS 128p $ wire estimate
+Crest_pw rest_pw VSS 128p $ wire estimate
+Crest_dis rest_dis VSS 128p $ wire estimate
+Crest_cas rest_cas VSS 255p $ wire and gate-driver junction estimate
+XLrest_dis rest_tail rest_dis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=65280
+XLrest_cas VDD rest_cas rest_tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=65280
+XLrest_pw VSS rest_pw VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=65280
+XLrest_qb VQ rest_qb VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21 m=65280
 .ends

@@ -1,3 +1,5 @@
+.include $ROOT/benches/othercol.spice
+
 * SUPPLIES
 * The pixel's own VDD and VQ are measured. The array bias generator runs from
 * its own sources, since it is shared by the whole array.
@@ -21,9 +23,10 @@ Vsense_cas vcas_line vcas 0
 Xspad spad vneg trig spad
 
 * COLUMN
-* 2 pF of column wire (estimate) and the column's own source
+* 2 pF of column wire (estimate), the column's other pixels and its own source
 Ccolumn col 0 2p
+Xother col vdda 0 othercol
 Xload col pd vbn vdd 0 colload
 
 * PIXEL UNDER TEST
-Xpix vdd 0 vq spad vqb inj vpw vdis vcas stby_n rst_n sel col pixel
+Xpix vdd 0 vq spad vqb inj vpw vdis vcas rst_n sel col pixel

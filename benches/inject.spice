@@ -14,8 +14,6 @@ Vsel sel_drive 0 pwl(0 0 0.1u 0 0.1002u {vdd})
 Rsel sel_drive sel 1k
 Vpd pd_drive 0 0
 Rpd pd_drive pd 1k
-Vstby stby_drive 0 {vdd}
-Rstby stby_drive stby_n 1k
 
 * BURST
 * TEST_EN rises at 0.5 us and falls after the last of the 16 pulses.

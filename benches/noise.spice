@@ -1,5 +1,6 @@
 Noatally read noise of the selected follower and column load
 .include $ROOT/benches/biasgen.spice
+.include $ROOT/benches/othercol.spice
 
 * The figure is an estimate. ngspice has no periodic noise analysis, so the follower and column
 * noise comes from .noise at a fixed storage level, and the reset noise of the storage capacitor
@@ -27,6 +28,7 @@ Vselect select_source 0 {vdd}
 Rselect select_source sel 1k
 Xfollower store sel col vdd 0 follower
 Ccolumn col 0 2p $ column wire estimate
+Xother col vdd 0 othercol
 Vpower_down pd_source 0 0
 Rpower_down pd_source pd 1k
 Xload col pd vbn vdd 0 colload
@@ -60,7 +62,10 @@ let follower_mv = follower_reset_mv
 if follower_full_mv > follower_reset_mv
   let follower_mv = follower_full_mv
 end
-let read_noise_mv = sqrt(follower_mv^2 + ktc_mv^2)
+* A count is read as COL, then reset, then COL again in one select window, so the
+* difference carries two follower samples and two resets (the one that began the
+* frame and the one in the window).
+let read_noise_mv = sqrt(2*follower_mv^2 + 2*ktc_mv^2)
 print ktc_mv follower_reset_mv follower_full_mv read_noise_mv
 .endc
 .end

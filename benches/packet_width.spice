@@ -11,8 +11,6 @@ Vsel sel_drive 0 pwl(0 0 0.1u 0 0.1002u {vdd})
 Rsel sel_drive sel 1k
 Vpd pd_drive 0 0
 Rpd pd_drive pd 1k
-Vstby stby_drive 0 {vdd}
-Rstby stby_drive stby_n 1k
 Vinj inj_drive 0 0
 Rinj inj_drive inj 1k
 
@@ -31,7 +29,7 @@ let pulse = v(xpix.pulse)
 wrdata packet_width_nominal.dat store trig pulse
 
 * Doubling the VPW diode current halves the width.
-alterparam pw_trim = 4.5u
+alterparam pw_trim = 1.7u
 reset
 tran 0.1n 0.95u 0 0.5n
 let store = v(xpix.store)

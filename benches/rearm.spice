@@ -23,9 +23,7 @@ Rinj inj 0 1k
 
 * NEXT STAGE
 * The sink's gate drivers load PULSE and PULSE_B, and STORE is reset before the event.
-Xsink pulse pulse_b store vdis vcas stby_n vdd 0 sink
-Vstby stby_drive 0 {vdd}
-Rstby stby_drive stby_n 1k
+Xsink pulse pulse_b store vdis vcas vdd 0 sink
 Xstorage store rst_n vdd 0 storage
 Vrst rst_drive 0 PULSE(0 {vdd} 5n 200p 200p 100u 200u)
 Rrst rst_drive rst_n 1k

@@ -1,14 +1,10 @@
-.subckt sink PULSE PULSE_B STORE VDIS VCAS STBY_N VDD VSS
+.subckt sink PULSE PULSE_B STORE VDIS VCAS VDD VSS
 
 * STEERED CURRENT SINK
 * TAIL sits at VCAS less the cascode Vgs (0.28 V at tt with VCAS 1.2 V). Below about 0.25 V
 * Mdis nears the edge of saturation and the packet takes a charge from TAIL, so VCAS must rise at ss_cold.
-Xdis TAIL VDIS SOURCE VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; 12 um2 for a 1.2% current match at about 100 nA, mirrored by the bias generator
+Xdis TAIL VDIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; 12 um2 for a 1.2% current match at 40 nA, mirrored by the bias generator
 
-* STANDBY SWITCH
-* Static, so it changes state only at standby entry and exit. VDIS stays biased through standby,
-* and the generator's Mdis replicas carry the same switch, on, so the current ratio holds.
-Xstandby SOURCE STBY_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; drops under 0.5 mV at 100 nA, L 0.5 keeps its off leakage to picoamperes at ff_hot
 Xcas_store STORE GATE_STORE TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; 2.5 um2 so the two cascodes set TAIL within a few mV of each other, since every mV of difference moves about 2 fF of TAIL charge through STORE; L=3 also holds TAIL still against STORE
 Xcas_vdd VDD GATE_VDD TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; matched to Xcas_store so TAIL sits at the same level on either side
 

@@ -1,0 +1,13 @@
+# SPAD bench model held a partial avalanche
+
+## Symptom
+
+After the bias line loads were added, sample 10 of the 30-sample packet run at tt gave a mean step of 1.90 mV against 3.6 to 4.2 mV for the others. Every second avalanche removed nothing. Command: `signoff sim signoff/noatally.toml packet --corner tt`.
+
+## Cause
+
+The SPAD cathode stayed at 0.630 V after the first avalanche, with the model's latch state at 0.577. The state was held by comparing the unscaled avalanche current, v(current), with the 30 uA latching current, while the current that flows is v(state) times v(current). With a quench current of about 17 uA in that sample, a state near one half balanced it with v(current) sitting right at the latching current, and the avalanche never quenched. The pixel's own mismatch only moved the quench current into that window.
+
+## Fix
+
+The hold term now compares the avalanche current itself, v(state) * v(current), with the latching current. A quench current below 30 uA then always quenches. The 30 samples give a spread of 3.06% with no outlier.
