@@ -88,7 +88,7 @@ XNw10 gpw gpw VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps
 * Extra diode current for the zero-width extrapolation runs; zero otherwise
 Ipwtrim VDD gpw {10*pw_trim}
 
-* VCAS, 256 UNITS INTO 1280 CASCODE REPLICAS ON AN LVT DIODE
+* VCAS, 256 UNITS INTO 3200 CASCODE REPLICAS ON AN LVT DIODE
 * The pixel's tail node sits at this diode's voltage, 0.27 V at ff_hot to 0.44 V
 * at ss_cold, enough for Mdis to stay saturated.
 * VCAS also charges the cascode gates, about 20 fC a pixel at each event, and a
@@ -96,11 +96,11 @@ Ipwtrim VDD gpw {10*pw_trim}
 * that a row firing every 160 ns draws on average. The m= copies share one
 * mismatch draw, which here only moves VCAS for the whole array.
 XPc1 gcas pref VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=256
-XNc1 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=256
-XNc2 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=256
-XNc3 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=256
-XNc4 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=256
-XNc5 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=256
+XNc1 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=640
+XNc2 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=640
+XNc3 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=640
+XNc4 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=640
+XNc5 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=640
 XNct ctail ctail VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6 m=256
 
 * VQB, REPLICA OF THE QUENCH PMOS AT ABOUT 10 UA

@@ -2,9 +2,13 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by working concrete cases
-through it at the worst corner. A second reading of the plan added cases 13 to
-16. Each row names the bench, row or test that would show the fault if it came
-back. A row marked pending is not built yet and stands in the pending list.
+through it at the worst corner. A second reading of the plan added cases P1 to
+P4, and a review of the first circuit added cases 13 to 18. Each row names the
+bench, row or test that would show the fault if it came back. A row marked
+pending is not built yet and stands in the pending list.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -57,9 +61,11 @@ back. A row marked pending is not built yet and stands in the pending list.
      - A continuously running sink in every pixel alone exceeds the
        power-down current.
      - serious
-     - Array standby takes VDIS to VSS. VPW stays biased (see case 13).
-     - ``power`` bench at ff_hot with the generator in standby, row
-       ``powerdown``
+     - The sink runs at 40 nA for about 20 ns, so the packet is unchanged
+       and the running sink fits inside the power-down limit. The pixel
+       keeps counting in power-down, and no bias line is switched (see
+       case 13).
+     - ``power`` bench at ff_hot with PD high, row ``powerdown``
    * - 7
      - Reset with TEST_EN held high makes the synchronised TEST_EN rise and
        fire a whole burst that nobody asked for.
@@ -97,30 +103,46 @@ back. A row marked pending is not built yet and stands in the pending list.
      - Only the thick-oxide drain of the STORE-side cascode faces STORE, and
        Mrst is thick-oxide.
      - ``hold`` bench at ff_hot, at the reset level and at full scale
-   * - 13
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+
+   * - P1
      - With VPW at VSS in power-down, an avalanche leaves PULSE high for
        about a millisecond, and STORE loses tens of counts when VDIS recovers
        ahead of VPW.
      - serious
-     - Standby grounds VDIS only and keeps VPW biased, so every pulse ends.
-     - ``power`` bench fires an avalanche in standby at ff_hot, row
-       ``standby_event`` (1.45 mV)
-   * - 14
+     - No bias line is switched in power-down, so every pulse ends and every
+       avalanche in power-down is counted.
+     - ``power`` bench counts through the PD-high part of each frame, row
+       ``counting_in_pd``
+   * - P2
      - INL and droop are specified on the extracted layout, but only a
        schematic configuration exists.
      - serious
-     - A configuration of kind analog for the drawn pixel with those rows,
-       DRC and LVS.
-     - pending until the layout is drawn
-   * - 15
+     - A configuration of kind analog for the drawn pixel with the inl row,
+       DRC and LVS, and the pixel's layout key in the models configuration,
+       so every bench there simulates the extracted pixel.
+     - LAYOUT_COVER
+   * - P3
      - If PD also switched the pixel bias lines, the pixel would stop
        counting for the 18 us of each 20 us frame in which the column is off.
      - serious
-     - PD acts on the column source only. A separate array standby input of
-       the generator switches VDIS.
+     - PD acts on the column source only, and the pixel has no standby
+       input.
      - ``power`` bench counts through the PD-high part of each frame, row
        ``counting_in_pd``
-   * - 16
+   * - P4
      - A burst fires a whole row on shared bias lines, so VCAS dips far more
        than for a single photon and the injected step differs. Simulated with
        a single line per bias, the row took VCAS down by 0.8 V and both steps
@@ -131,3 +153,61 @@ back. A row marked pending is not built yet and stands in the pending list.
        columns from an edge bus with 1 nF on VCAS and VPW and 100 pF on VQB
        and VDIS, and the VCAS source can supply a row burst.
      - ``inject`` bench, row ``inject_match`` (0.97% worst, at ff_hot)
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+
+   * - 13
+     - The powerdown row was met only with the array in standby, which
+       grounds VDIS, and the pixel then counted nothing for hundreds of
+       microseconds after release.
+     - critical
+     - A static switch at Mdis's source was built first. With the whole
+       array released together, the re-forming Mdis channels took about
+       1 nC from VDIS, which sat 238 mV low and gave a first step of 0 mV
+       at tt. The switch was removed. The sink runs at 40 nA for about 20 ns
+       instead of 100 nA for 8 ns, so the pixel draws 41.5 nA at ff_hot in
+       power-down and keeps counting.
+     - ``power`` bench, row ``powerdown``; ``wake`` bench from the same
+       PD state, rows ``wake`` and ``first_step_after_release`` at every
+       corner
+   * - 14
+     - Benches left the column's other 255 pixels off COL.
+     - moderate
+     - The other pixels' followers and off select switches, lumped, on COL
+       in every bench that reads it (``benches/othercol.spice``). Wake at
+       tt went from 249 ns to 657 ns.
+     - ``wake``, ``count`` and ``noise`` benches at every corner
+   * - 15
+     - Bias-line loads in the bench generator were 17 to 26 times too small.
+     - moderate
+     - Each column line carries its other 255 pixels' Mdis, idle cascode,
+       VPW device and quench PMOS, and the row's other 65280 pixels hang on
+       the lumped line of the other columns, all as kit devices.
+     - ``packet``, ``inject`` and ``wake`` benches at every corner
+   * - 16
+     - A one-shot that fires twice per avalanche passed every judged row at
+       ss_cold.
+     - moderate
+     - ROW16_FIX
+     - ROW16_COVER
+   * - 17
+     - A bright column drops VCAS along its column line.
+     - moderate
+     - ROW17_FIX
+     - ROW17_COVER
+   * - 18
+     - An event soon after the previous one removed a larger packet.
+     - moderate
+     - ROW18_FIX
+     - ROW18_COVER

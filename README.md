@@ -93,9 +93,11 @@ the IP. The bench's generator (benches/biasgen.spice) shows one way to build
 it, and the figures above assume the following.
 
 - VDIS and VPW come from one reference current, with I_DIS / I_PW = 1/42.5
-  (100 nA and 4.25 uA). Diode replicas of Mdis (W 0.6, L 20) and of the
-  one-shot's VPW device (W 3, L 4) set the two gate levels.
-- VCAS sits at a thick-oxide cascode replica (W 0.84, L 3, 100 nA) stacked on
+  (40 nA and 1.7 uA). Diode replicas of Mdis (W 0.6, L 20) and of the
+  one-shot's VPW device (W 3, L 4) set the two gate levels. Neither line is
+  switched in power-down, since the running sink fits inside the power-down
+  limit and the pixel counts on.
+- VCAS sits at a thick-oxide cascode replica (W 0.84, L 3, 40 nA) stacked on
   a diode that puts the sink's tail node between 0.27 V and 0.44 V. The
   cascode gates draw about 20 fC from VCAS at every event, so the VCAS source
   must supply current: 32 uA for a row of 256 firing every 160 ns in test
@@ -106,7 +108,7 @@ it, and the figures above assume the following.
   VQB and VDIS for a row of 256 pixels. A bias line along a row is not
   allowed.
 - VBN comes from replicas of the column source's own stack at 5 uA each.
-- Array standby grounds VDIS only. PD acts on the column source only.
+- PD acts on the column source only. The pixel has no standby input.
 
 ## Readout
 
@@ -130,8 +132,7 @@ and read COL again in the same select window. The difference is the count.
 | PD, VBN | column logic in, bias | | PD high powers the column source down |
 
 PD acts on the column source only, and the pixel keeps counting while PD is
-high. The array bias generator's own standby input grounds VDIS alone. VPW
-stays biased in standby, so an avalanche there still ends its pulse.
+high. Its power-down current is the running sink (40 nA) and leakage.
 
 ## Set-up and use
 
