@@ -18,6 +18,7 @@ ENDS_STEPS = 8
 EARLY_STEPS = 20
 COLUMN_COMPLIANCE_V = 0.35
 SETTLE_TOLERANCE_V = 2e-3
+LONE_EVENTS = 64
 
 
 def count(folder):
@@ -32,6 +33,14 @@ def count(folder):
     col_min = float(np.min(col[counting]))
     first = np.mean(store_steps[:ENDS_STEPS])
     last = np.mean(store_steps[-ENDS_STEPS:])
+
+    # LONE PIXEL
+    lone_time, (lone_store, lone_trig) = read_wrdata(folder / "count_lone.dat", ["store", "trig"])
+    lone_events = measure.event_times(lone_time, lone_trig, LONE_EVENTS)
+    if np.max(np.abs(lone_events - events[:LONE_EVENTS])) > 1e-9:
+        raise WaveformError("the lone run's events do not fall at the counting run's times")
+    lone_steps = measure.staircase_steps(lone_time, lone_store, lone_events)
+    column_steps = store_steps[:LONE_EVENTS]
     return {
         "inl_pct": measure.inl_percent(col_levels),
         "counted": measure.counted(col_steps),
@@ -43,6 +52,9 @@ def count(folder):
         "store_step_first_mv": float(first) * 1e3,
         "store_step_last_mv": float(last) * 1e3,
         "step_fs_pct": abs(last / first - 1.0) * 100.0,
+        "store_step_column_mv": float(np.mean(column_steps)) * 1e3,
+        "store_step_lone_mv": float(np.mean(lone_steps)) * 1e3,
+        "vcas_step_change_pct": measure.match_percent(lone_steps, column_steps),
     }
 
 
@@ -101,25 +113,69 @@ def packet_width(folder):
     }
 
 
-SPACING_EVENTS = 16
+SPACING_EVENTS = 48
+SPACING_TRAIN = 16
+LEAD_QUIET = 150e-9
+# second events of each round of pairs, in order; the first is the reference
+PAIR_KINDS = ("100ns", "rearm", "settled", "50ns")
+PAIRS_PER_KIND = 4
 
 
 def spacing(folder):
     time, (store, trig) = read_wrdata(folder / "spacing.dat", ["store", "trig"])
     events = measure.event_times(time, trig, SPACING_EVENTS)
-    gaps = np.diff(events)
     store_steps = measure.staircase_steps(time, store, events)
     # step k belongs to event k; its gap is the one before it
-    since = np.r_[np.nan, gaps]
-    near = store_steps[np.abs(since - 100e-9) < 5e-9]
-    far = store_steps[np.abs(since - 160e-9) < 5e-9]
+    since = np.r_[np.nan, np.diff(events)]
+
+    # TRAINS AT 100 AND 160 NS
+    train_steps = store_steps[:SPACING_TRAIN]
+    train_since = since[:SPACING_TRAIN]
+    if measure.counted(train_steps) != SPACING_TRAIN:
+        raise WaveformError("an event of the trains was missed or counted twice")
+    near = train_steps[np.abs(train_since - 100e-9) < 5e-9]
+    far = train_steps[np.abs(train_since - 160e-9) < 5e-9]
     if len(near) < 4 or len(far) < 4:
         raise WaveformError("spacing run lacks events 100 ns and 160 ns after the one before")
-    return {
+    figures = {
         "step_100ns_mv": float(np.mean(near)) * 1e3,
         "step_160ns_mv": float(np.mean(far)) * 1e3,
         "spacing_pct": abs(np.mean(far) / np.mean(near) - 1.0) * 100.0,
     }
+
+    # PAIRS
+    # The follower keeps settling for tens of nanoseconds after a pulse and pulls
+    # STORE with it, so a level taken just before a close second event still
+    # lacks part of the lead's step. The second event's step is therefore the
+    # pair's total less that of a pair whose second event came 100 ns after.
+    leads = store_steps[SPACING_TRAIN::2]
+    seconds = store_steps[SPACING_TRAIN + 1::2]
+    if (len(leads) != len(PAIR_KINDS) * PAIRS_PER_KIND or len(seconds) != len(leads)
+            or np.any(since[SPACING_TRAIN::2] < LEAD_QUIET)):
+        raise WaveformError("pairs do not alternate a quiet lead and a second event")
+    totals = (leads + seconds).reshape(PAIRS_PER_KIND, len(PAIR_KINDS))
+    gaps = since[SPACING_TRAIN + 1::2].reshape(PAIRS_PER_KIND, len(PAIR_KINDS))
+    seconds = seconds.reshape(PAIRS_PER_KIND, len(PAIR_KINDS))
+    if np.any(np.ptp(gaps, axis=0) > 1e-9) or np.abs(gaps[0, 0] - 100e-9) > 1e-9:
+        raise WaveformError("the rounds of pairs do not repeat the same gaps")
+    # each pair must have removed two packets, or its second event was lost in the dead time
+    if measure.counted(totals, low=1.5, high=2.5, median=np.median(train_steps)) != totals.size:
+        raise WaveformError("a pair did not remove two packets; its second event fell in the dead time")
+
+    reference_step = float(np.mean(seconds[:, 0]))
+    reference_total = float(np.mean(totals[:, 0]))
+    figures["step_after_100ns_mv"] = reference_step * 1e3
+    changes = {}
+    for index, kind in enumerate(PAIR_KINDS[1:], start=1):
+        step = reference_step + float(np.mean(totals[:, index])) - reference_total
+        changes[kind] = abs(step / reference_step - 1.0) * 100.0
+        figures[f"gap_{kind}_ns"] = float(gaps[0, index]) * 1e9
+        figures[f"step_{kind}_mv"] = step * 1e3
+    for kind in PAIR_KINDS[1:]:
+        figures[f"change_{kind}_pct"] = changes[kind]
+    figures["change_from_rearm_pct"] = measure.worst(list(changes.values()))
+    figures["change_from_settled_pct"] = measure.worst([changes["settled"], changes["50ns"]])
+    return figures
 
 
 def wake(folder):

@@ -9,8 +9,9 @@ from noatally.waveform import WaveformError, read_wrdata
 CASES = Path(__file__).parent / "cases"
 
 
-def run_count(name, tmp_path):
+def run_count(name, tmp_path, lone="count_lone.dat"):
     (tmp_path / "count.dat").write_text((CASES / name).read_text())
+    (tmp_path / "count_lone.dat").write_text((CASES / lone).read_text())
     return post.count(tmp_path)
 
 
@@ -22,6 +23,7 @@ def test_linear_staircase_has_known_step_and_no_inl(tmp_path):
     assert figures["counted"] == 128
     assert figures["early_counted"] == 20
     assert figures["col_swing_mv"] == pytest.approx(512.0, abs=1e-6)
+    assert figures["vcas_step_change_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_bowed_staircase_gives_its_inl(tmp_path):
@@ -37,6 +39,7 @@ def test_halved_step_is_measured_as_half(tmp_path):
 
 def test_inverted_slope_counts_nothing_and_has_no_full_scale(tmp_path):
     (tmp_path / "count.dat").write_text((CASES / "count_inverted.dat").read_text())
+    (tmp_path / "count_lone.dat").write_text((CASES / "count_lone.dat").read_text())
     with pytest.raises(WaveformError, match="does not fall"):
         post.count(tmp_path)
     time, (col, trig) = read_wrdata(tmp_path / "count.dat", ["col", "trig"])
@@ -78,6 +81,30 @@ def test_short_run_is_rejected(tmp_path):
 def test_garbled_file_is_rejected(tmp_path):
     with pytest.raises(WaveformError):
         run_count("count_garbled.dat", tmp_path)
+
+
+@pytest.mark.parametrize("lone,lone_step", [("count_lone_larger.dat", 4.04), ("count_lone_smaller.dat", 3.96)])
+def test_column_step_change_in_either_direction(lone, lone_step, tmp_path):
+    figures = run_count("count_linear.dat", tmp_path, lone)
+    assert figures["store_step_column_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert figures["store_step_lone_mv"] == pytest.approx(lone_step, abs=1e-6)
+    assert figures["vcas_step_change_pct"] == pytest.approx(abs(4.0 - lone_step) / lone_step * 100, rel=1e-6)
+
+
+def test_missing_lone_run_is_rejected(tmp_path):
+    (tmp_path / "count.dat").write_text((CASES / "count_linear.dat").read_text())
+    with pytest.raises(WaveformError, match="count_lone.dat: no such file"):
+        post.count(tmp_path)
+
+
+def test_short_lone_run_is_rejected(tmp_path):
+    with pytest.raises(WaveformError, match="expected 64 events"):
+        run_count("count_linear.dat", tmp_path, "count_lone_short.dat")
+
+
+def test_lone_run_at_other_times_is_rejected(tmp_path):
+    with pytest.raises(WaveformError, match="do not fall at"):
+        run_count("count_linear.dat", tmp_path, "count_lone_late.dat")
 
 
 def test_missing_file_is_rejected(tmp_path):
@@ -147,6 +174,46 @@ def test_widths_too_close_are_rejected(tmp_path):
 def test_spacing_in_either_order(name, near, far, tmp_path):
     (tmp_path / "spacing.dat").write_text((CASES / name).read_text())
     figures = post.spacing(tmp_path)
-    assert figures["step_100ns_mv"] == pytest.approx(near, abs=1e-6)
-    assert figures["step_160ns_mv"] == pytest.approx(far, abs=1e-6)
-    assert figures["spacing_pct"] == pytest.approx(abs(far / near - 1) * 100, rel=1e-6)
+    assert figures["step_100ns_mv"] == pytest.approx(near, abs=1e-3)
+    assert figures["step_160ns_mv"] == pytest.approx(far, abs=1e-3)
+    assert figures["spacing_pct"] == pytest.approx(abs(far / near - 1) * 100, abs=0.01)
+
+
+# second-event steps of the close pairs in each case, against 4.0 mV at 100 ns
+PAIRS = {"spacing_far_larger.dat": {"rearm": 4.1, "settled": 4.016, "50ns": 3.968},
+         "spacing_far_smaller.dat": {"rearm": 3.992, "settled": 3.968, "50ns": 4.016}}
+
+
+@pytest.mark.parametrize("name", sorted(PAIRS))
+def test_close_pairs_take_the_lead_from_the_pair(name, tmp_path):
+    (tmp_path / "spacing.dat").write_text((CASES / name).read_text())
+    figures = post.spacing(tmp_path)
+    assert figures["gap_rearm_ns"] == pytest.approx(24.5, abs=1e-3)
+    assert figures["gap_settled_ns"] == pytest.approx(33.5, abs=1e-3)
+    # the lead's slow part left after 98 ns, 0.75 uV, falls into every second step alike
+    assert figures["step_after_100ns_mv"] == pytest.approx(4.0, abs=1e-3)
+    changes = {}
+    for kind, step in PAIRS[name].items():
+        changes[kind] = abs(step / 4.0 - 1) * 100
+        assert figures[f"step_{kind}_mv"] == pytest.approx(step, abs=1e-3)
+        assert figures[f"change_{kind}_pct"] == pytest.approx(changes[kind], abs=0.005)
+    assert figures["change_from_rearm_pct"] == pytest.approx(max(changes.values()), abs=0.005)
+    assert figures["change_from_settled_pct"] == pytest.approx(
+        max(changes["settled"], changes["50ns"]), abs=0.005)
+
+
+def test_pair_lost_in_the_dead_time_is_rejected(tmp_path):
+    (tmp_path / "spacing.dat").write_text((CASES / "spacing_dead_time.dat").read_text())
+    with pytest.raises(WaveformError, match="dead time"):
+        post.spacing(tmp_path)
+
+
+def test_short_spacing_run_is_rejected(tmp_path):
+    (tmp_path / "spacing.dat").write_text((CASES / "spacing_short.dat").read_text())
+    with pytest.raises(WaveformError, match="expected 48 events"):
+        post.spacing(tmp_path)
+
+
+def test_missing_spacing_file_is_rejected(tmp_path):
+    with pytest.raises(WaveformError, match="no such file"):
+        post.spacing(tmp_path)

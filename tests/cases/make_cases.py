@@ -37,12 +37,45 @@ def write(name, columns, rows=None):
     (HERE / name).write_text(STAMP + "\n".join(lines) + "\n")
 
 
-def count_case(name, step_sizes):
-    events = FIRST + SPACING * np.arange(len(step_sizes))
+def count_case(name, step_sizes, offset=0.0):
+    events = FIRST + SPACING * np.arange(len(step_sizes)) + offset
     time = np.arange(0.0, events[-1] + 2 * SPACING, SAMPLE)
     store = staircase(time, events, step_sizes, RESET_V)
     return time, events, {"time": time, "col": store - COL_OFFSET_V, "store": store,
                           "trig": marker(time, events)}
+
+
+def lone_case(step_size, events=64, offset=0.0):
+    """The first 64 events of a count run, ending 1 ns before the 65th."""
+    times = FIRST + SPACING * np.arange(events) + offset
+    end = times[-1] + SPACING - 1e-9
+    time = np.r_[np.arange(0.0, end, SAMPLE), end]
+    return {"time": time, "store": staircase(time, times, np.full(events, step_size), RESET_V),
+            "trig": marker(time, times)}
+
+
+def spacing_case(near, far, pair_steps, lead=4.0e-3, dead=None, gap_rearm=24.5e-9, gap_settled=33.5e-9):
+    """Trains at 100 and 160 ns, then four rounds of pairs as the spacing bench places them.
+
+    Each step has a slow part, 2.5% of it with a 20 ns time constant, as the
+    follower's settling gives on STORE.
+    """
+    train = np.r_[0.5e-6 + 100e-9 * np.arange(8), 1.36e-6 + 160e-9 * np.arange(8)]
+    leads = 2.68e-6 + 300e-9 * np.arange(16)
+    kinds = np.tile(["100ns", "rearm", "settled", "50ns"], 4)
+    gaps = {"100ns": 100e-9, "rearm": gap_rearm, "settled": gap_settled, "50ns": 50e-9}
+    events = np.sort(np.r_[train, leads, leads + [gaps[kind] for kind in kinds]])
+    sizes = np.r_[np.full(8, near), np.full(8, far), np.ravel([[lead, pair_steps[kind]] for kind in kinds])]
+    if dead is not None:
+        sizes[dead] = 0.0
+    time = np.arange(0.0, 7.5e-6, 0.5e-9)
+    store = np.full_like(time, RESET_V)
+    for event, size in zip(events, sizes):
+        after = np.clip(time - event, 0.0, None)
+        fast = np.clip((after - 2e-9) / 6e-9, 0.0, 1.0)
+        slow = 1.0 - np.exp(-after / 20e-9)
+        store -= size * (0.975 * fast + 0.025 * slow)
+    return {"time": time, "store": store, "trig": marker(time, events, width=5e-9)}
 
 
 def main():
@@ -106,14 +139,25 @@ def main():
                      "trig": marker(time, events),
                      "pulse": marker(time, events + 3e-9, width=width)})
 
-    # steps after 100 ns and after 160 ns, each way round
-    for name, near, far in (("spacing_far_larger.dat", 4.0e-3, 4.12e-3),
-                            ("spacing_far_smaller.dat", 4.12e-3, 4.0e-3)):
-        events = np.r_[0.5e-6 + 100e-9 * np.arange(8), 1.36e-6 + 160e-9 * np.arange(8)]
-        time = np.arange(0.0, 2.7e-6, SAMPLE)
-        sizes = np.r_[np.full(8, near), np.full(8, far)]
-        write(name, {"time": time, "store": staircase(time, events, sizes, RESET_V),
-                     "trig": marker(time, events)})
+    # steps after 100 ns and after 160 ns, each way round, and close pairs whose
+    # worst change comes from a different gap in each file
+    write("spacing_far_larger.dat", spacing_case(
+        4.0e-3, 4.12e-3, {"100ns": 4.0e-3, "rearm": 4.1e-3, "settled": 4.016e-3, "50ns": 3.968e-3}))
+    write("spacing_far_smaller.dat", spacing_case(
+        4.12e-3, 4.0e-3, {"100ns": 4.0e-3, "rearm": 3.992e-3, "settled": 3.968e-3, "50ns": 4.016e-3}))
+
+    # the second event of the first close pair lost in the dead time
+    equal = {"100ns": 4.0e-3, "rearm": 4.0e-3, "settled": 4.0e-3, "50ns": 4.0e-3}
+    write("spacing_dead_time.dat", spacing_case(4.0e-3, 4.0e-3, equal, dead=19))
+    columns = spacing_case(4.0e-3, 4.0e-3, equal)
+    write("spacing_short.dat", columns, rows=np.searchsorted(columns["time"], 5.0e-6))
+
+    # the rest of the column dark, steps 1% larger or smaller than the counting run's
+    write("count_lone.dat", lone_case(4.0e-3))
+    write("count_lone_larger.dat", lone_case(4.04e-3))
+    write("count_lone_smaller.dat", lone_case(3.96e-3))
+    write("count_lone_short.dat", lone_case(4.0e-3, events=40))
+    write("count_lone_late.dat", lone_case(4.0e-3, offset=20e-9))
 
     # first-order settling: 100 mV away at release, 100 ns time constant,
     # so it enters 2 mV after 100 ns * ln(50) = 391.2 ns
