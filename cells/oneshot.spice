@@ -34,6 +34,10 @@ XMpn_nb pulse_stack timeout_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0
 XMpre delay busy VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; recharges C_D in under 1 ns
 XMsw delay busy starve VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drops under 10 mV at 1.7 uA
 XMpw starve VPW VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 12 um2 for a 1.2% match, mirrored by the bias generator
+* The VPW device's drain is left near the trip level when the switch opens, and it creeps
+* down to VSS over several ns through the device's own triode channel. XMclear takes it to
+* VSS while timeout is high, so the next event finds the same state however soon it comes.
+XMclear starve timeout VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; off before the next start, since the precharge has lowered timeout; L 0.5 for leakage while the pulse runs
 XCd delay VSS sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 ; C_D 24 fF, which with 10 fF of device load on delay gives 20 ns at tt
 
 * DELAY THRESHOLD
