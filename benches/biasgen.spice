@@ -168,7 +168,7 @@ XCbus_cas bus_cas VSS sky130_fd_pr__cap_mim_m3_1 w=707 l=707
 Rlqb bus_qb VQB sky130_fd_pr__res_generic_m1 w=0.14 l=2560
 Rlpw bus_pw VPW sky130_fd_pr__res_generic_m1 w=0.14 l=2560
 Rldis bus_dis VDIS sky130_fd_pr__res_generic_m1 w=0.14 l=2560
-Rlcas bus_cas VCAS sky130_fd_pr__res_generic_m1 w=0.14 l=2560
+Rlcas bus_cas VCAS sky130_fd_pr__res_generic_m1 w=1 l=2560 $ 1 um, since a column whose every pixel counts draws about 50 uA from it
 Cload_qb VQB VSS 0.5p $ wire estimate
 Cload_pw VPW VSS 0.5p $ wire estimate
 Cload_dis VDIS VSS 0.5p $ wire estimate
