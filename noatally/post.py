@@ -71,11 +71,16 @@ def inject(folder):
     }
 
 
-def pulse_widths(time, pulse, expected):
-    """Width of each high pulse at half swing; exactly `expected` of them."""
+def pulse_widths(time, pulse, expected, after):
+    """Width of each high pulse at half swing after a time; exactly `expected` of them.
+
+    Edges before `after` are left out. The one-shot's latch can come out of the
+    operating point set, and the pulse that clears it ends before the first event.
+    """
     half = 0.5 * (np.min(pulse) + np.max(pulse))
     rises = crossings(time, pulse, half, rising=True)
     falls = crossings(time, pulse, half, rising=False)
+    rises, falls = rises[rises > after], falls[falls > after]
     if len(rises) != expected or len(falls) != expected or np.any(falls < rises):
         raise WaveformError(f"expected {expected} whole pulses, found {len(rises)} rising and {len(falls)} falling edges")
     return falls - rises
@@ -87,7 +92,7 @@ def packet_width(folder):
         time, (store, trig, pulse) = read_wrdata(folder / name, ["store", "trig", "pulse"])
         events = measure.event_times(time, trig, PACKET_EVENTS)
         packets.append(np.mean(measure.staircase_steps(time, store, events)))
-        widths.append(np.mean(pulse_widths(time, pulse, PACKET_EVENTS)))
+        widths.append(np.mean(pulse_widths(time, pulse, PACKET_EVENTS, events[0] - 1e-9)))
     if abs(widths[0] - widths[1]) < 0.1 * widths[0]:
         raise WaveformError("the two pulse widths are too close to extrapolate")
     slope = (packets[0] - packets[1]) / (widths[0] - widths[1])

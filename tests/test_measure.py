@@ -135,6 +135,21 @@ def test_zero_width_intercept(tmp_path):
     assert figures["intercept_pct"] == pytest.approx(0.4 / 4.0 * 100, abs=0.2)
 
 
+def test_start_up_pulse_before_the_first_event_is_left_out(tmp_path):
+    (tmp_path / "packet_width_nominal.dat").write_text((CASES / "packet_width_startup.dat").read_text())
+    (tmp_path / "packet_width_short.dat").write_text((CASES / "packet_width_short.dat").read_text())
+    figures = post.packet_width(tmp_path)
+    assert figures["width_nominal_ns"] == pytest.approx(8.0, abs=0.01)
+    assert figures["intercept_pct"] == pytest.approx(0.4 / 4.0 * 100, abs=0.2)
+
+
+def test_a_pulse_missing_after_the_first_event_is_an_error():
+    time = np.arange(0.0, 1e-6, 0.1e-9)
+    pulse = np.where((time > 0.5e-6) & (time < 0.52e-6), 1.8, 0.0)
+    with pytest.raises(WaveformError, match="whole pulses"):
+        post.pulse_widths(time, pulse, 2, 0.4e-6)
+
+
 def test_widths_too_close_are_rejected(tmp_path):
     for name in ("packet_width_nominal.dat", "packet_width_short.dat"):
         (tmp_path / name).write_text((CASES / "packet_width_nominal.dat").read_text())

@@ -106,6 +106,12 @@ def main():
                      "trig": marker(time, events),
                      "pulse": marker(time, events + 3e-9, width=width)})
 
+    # the same nominal run with a start-up pulse that ends 20 ns into the run
+    size = 0.4e-3 + 0.45e-3 * 8
+    write("packet_width_startup.dat", {"time": time, "store": staircase(time, events, [size] * 4, RESET_V),
+                                       "trig": marker(time, events),
+                                       "pulse": marker(time, events + 3e-9, width=8e-9) + marker(time, [0.0], width=20e-9)})
+
     # steps after 100 ns and after 160 ns, each way round
     for name, near, far in (("spacing_far_larger.dat", 4.0e-3, 4.12e-3),
                             ("spacing_far_smaller.dat", 4.12e-3, 4.0e-3)):
