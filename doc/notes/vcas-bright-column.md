@@ -32,7 +32,7 @@ Most of what is left is the generator's droop. A source that holds VCAS while a 
 
 - Half the current at each end against eight taps at the middles of eight equal sections of the 0.14 um line, at ss_cold with the deck's other lines unchanged: VCAS drop 148.8 mV in both, step change 0.41% and 0.40%.
 - A first version copied the pixel's draw through two 300 ns low-pass stages. The copy needs about 3 us to settle, so reset was held over 30 warm-up avalanches and the count started 50 ns after its release. COL had not settled from the release, and the first count read 1.06 mV against a median of 3.43 mV at tt (counted 127, first_counts 19). The lone run's average, applied from the start, keeps the count's own timing (release at 0.5 us, first event at 1 us).
-- The lone pixel draws slightly more than the same pixel in the bright column, since its VCAS is higher, so the bench errs towards a larger drop.
+- The lone pixel's gates swing to a higher VCAS than the same pixel's in the bright column, so its draw, and the drop the bench applies, are if anything too large.
 
 ## Array requirement
 
