@@ -1,4 +1,4 @@
-spacing: packets of events 15 to 160 ns after the one before
+spacing: packets of events from just after re-arm to 160 ns after the one before
 .include $ROOT/benches/spad.spice
 .include $ROOT/benches/biasgen.spice
 .include $ROOT/cells/pixel.spice
