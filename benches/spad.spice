@@ -19,8 +19,10 @@ Bavalanche CATHODE ANODE I = v(state) * v(current)
 * LATCH STATE
 * Set by the trigger, held while the current exceeds the latching current.
 * Smooth steps and a 20 ps time constant keep the state continuous.
+* The hold compares the current that flows, state times current, so that a
+* partly set state cannot balance the quench current near the latching current.
 Bset target 0 V = 1 - (1 - 0.5*(1 + tanh((v(TRIG) - 0.5) / 0.05)))
-+ * (1 - 0.5*(1 + tanh((v(state) - 0.5) / 0.05)) * 0.5*(1 + tanh((v(current) - latch_current) / 1u)))
++ * (1 - 0.5*(1 + tanh((v(state) - 0.5) / 0.05)) * 0.5*(1 + tanh((v(state)*v(current) - latch_current) / 1u)))
 Rstate target state 10k
 Cstate state 0 2f
 .ends
