@@ -34,11 +34,18 @@ XMpn_nb pulse_stack timeout_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0
 XMpre delay busy VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; recharges C_D in under 1 ns
 XMsw delay busy starve VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drops under 20 mV at 4.5 uA
 XMpw starve VPW VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 12 um2 for a 1.2% match, mirrored by the bias generator
-XCd delay VSS sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 ; C_D 24 fF, which with 10 fF of device load on delay gives 8 ns at tt
+XCd delay VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 ; C_D 25 fF, which with the device load on delay gives 8.3 ns at tt
 
 * DELAY THRESHOLD
-XMthr_p timeout delay VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 um2 each holds the trip spread near 0.35% of the swing
-XMthr_n timeout delay VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 1 um2, same reason
+* The trip is set by XMthr_n against a weak load that conducts only while pulse_n is low.
+* An inverter here trips near VDD less the PMOS threshold, whose drift made the step fall
+* by 0.19%/K. The NMOS trip drifts the other way and offsets the drift of XMpw's channel
+* charge, so the step at tt stays within 1.5% from -40 C to 105 C. The swing now follows
+* VDD in part (3.61 mV at 1.62 V and 4.41 mV at 1.98 V, VQ equal to VDD).
+* At the end of the pulse the load turns off before busy falls, and timeout_b rises again
+* only 0.4 to 1.1 ns after busy has fallen, so the latch cannot fire a second time.
+XMthr_p timeout pulse_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 3.8 uA at tt, weak so that the NMOS sets the trip
+XMthr_n timeout delay VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um2 holds the trip spread near 0.4% of the swing
 XMtb_p timeout_b timeout VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak, so the slow timeout node trips it early
 XMtb_n timeout_b timeout VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; strong, same reason
 
