@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/noatally.toml
 CORNER ?= tt
 
-.PHONY: setup count test signoff bench cases clean
+.PHONY: setup count test signoff bench cases clean crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -20,6 +20,27 @@ bench: setup build/burst.vvp
 
 signoff: setup build/burst.vvp
 	signoff run $(CONFIG)
+
+# CROSSINGS OF THE RANGES, outside CI
+# One run of each block's shortest bench at each added corner, every log kept.
+# A bench that misses a row or fails to run does not stop the others.
+CROSSINGS := sweeps/crossings.toml
+CROSSING_CORNERS := ss_cold_vdd_high ff_hot_vdd_low ss_cold_passives_low ff_hot_passives_high
+CROSSING_BENCHES := rearm packet wake count
+
+crossings: setup
+	signoff validate $(CROSSINGS)
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	git describe --always --dirty --abbrev=12 > build/crossings/revision
+	for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 \
+	      --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	    echo "$$bench $$corner exit $$?" | tee -a build/crossings/status; \
+	    grep -E "^($$bench |row )" build/crossings/$$bench.$$corner.log || true; \
+	  done; \
+	done
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
