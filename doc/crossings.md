@@ -1,0 +1,36 @@
+# Crossings of the ranges
+
+The sign-off corners pair the slow process with the cold end and low supply, and the fast process with the hot end and high supply. Those pairings hide the cases where the drifts add rather than cancel, so the shortest bench of each block also runs, outside CI, at four more corners:
+
+| Corner | Process | VDD = VQ | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_vdd_high | ss | 1.98 V | -40 C | high |
+| ff_hot_vdd_low | ff | 1.62 V | 105 C | low |
+| ss_cold_passives_low | ss | 1.62 V | -40 C | low |
+| ff_hot_passives_high | ff | 1.98 V | 105 C | high |
+
+The excess bias is 1.2 V at every corner. The corners live in sweeps/crossings.toml, which includes the sign-off configuration, so the benches, the library and the rows are the same. The benches are rearm (front end), packet (one-shot, sink and storage), wake (follower and column source) and count, where the column headroom is judged.
+
+    make crossings
+
+runs each bench once at each corner with `signoff sim sweeps/crossings.toml BENCH --corner NAME --samples 0`, writes every log under build/crossings, and records the revision in build/crossings/revision. A row that is missed makes that run exit with 1, which the status file shows, and the other runs go on.
+
+The step row (3.8 to 4.2 mV) binds at tt alone, so its verdict at these corners is printed but only the figure is of interest here.
+
+## Run 1
+
+Revision afd226e8a8bc, schematic. Every run completed.
+
+| Figure | ss_cold_vdd_high | ff_hot_vdd_low | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|
+| Re-arm (ns), limit 50 | 11.9 | 13.1 | 9.6 | 14.1 |
+| Pulses per avalanche | 1 | 1 | 1 | 1 |
+| Pulse width (ns) | 10.1 | 6.6 | 7.1 | 10.4 |
+| Step (mV) | 4.28 | 3.49 | 3.82 | 4.37 |
+| Wake (ns), limit 1000 | 206 | 264 | 211 | 260 |
+| INL, limit 2% | 0.37% | 0.57% | 0.36% | 0.52% |
+| Counted, first 20 counted | 128, 20 | 128, 20 | 128, 20 | 128, 20 |
+| Step near full scale against near reset, limit 1% | 0.11% | 0.92% | 0.49% | **1.01%** |
+| COL above 0.35 V (mV), limit 50 | 361.7 | 255.3 | 98.8 | 478.2 |
+
+One row is missed: the step near full scale differs from the step near reset by 1.005% at ff_hot_passives_high, against 0.65% at ff_hot, and ff_hot_vdd_low comes close at 0.92%.
