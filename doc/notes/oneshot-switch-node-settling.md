@@ -58,3 +58,15 @@ Other figures before and after, at the corners named:
 ## The staircase split
 
 A step read from the levels just before each event puts part of the lead's step into the second one. After each pulse the follower's source keeps settling on the loaded column for tens of ns and pulls STORE with it through the follower's gate capacitance, about 0.1 mV in all. With the fix in, splitting the pairs by their own levels gives 2.73%, 2.03% and 1.02% for the three gaps, where the pair totals of the same run give 0.99%, 0.59% and 0.04% (tt, spacing deck with extra nodes saved, gaps 24.4 ns and 33.4 ns). The bench therefore compares pair totals, and the test cases carry a 2.5% slow part in every step so that a split by levels fails them.
+
+## With the NMOS-trip delay threshold
+
+After the delay threshold moved to an NMOS trip with a load switched by pulse_n, XMclear is still needed. Same command, change 3 ns and 12 ns after re-arm:
+
+| Corner | With XMclear | Without |
+|---|---|---|
+| tt | 1.04%, 0.32% | 6.67%, 0.35% |
+| ss_cold | 0.75%, 0.32% | not run |
+| ff_hot | 1.94%, 0.58% | 9.22%, 0.80% |
+
+The rearm bench gives one pulse per avalanche at all three corners with XMclear in place, and the bright-column step change at ff_hot is 0.58%.
