@@ -199,15 +199,30 @@ Review of the first circuit
      - A one-shot that fires twice per avalanche passed every judged row at
        ss_cold.
      - moderate
-     - ROW16_FIX
-     - ROW16_COVER
+     - Rows for exactly one pulse per avalanche and for an absolute step
+       window of 2.8 to 5.6 mV, both at every corner. Half of the largest
+       corner step and twice the smallest fall outside the window.
+     - ``rearm`` bench, row ``single_pulse``; ``packet`` bench, row
+       ``step_window``
    * - 17
      - A bright column drops VCAS along its column line.
      - moderate
-     - ROW17_FIX
-     - ROW17_COVER
+     - The count bench first measures the pixel's average VCAS draw alone,
+       then draws 255 times that from the column line while the far pixel
+       counts. With the 0.14 um line the step moved 1.43% at ff_hot. The
+       VCAS column line is 1 um of met1, which leaves 0.58% at ff_hot, most
+       of it from the generator's own VCAS droop (pending row
+       ``array_vcas_source``).
+     - ``count`` bench, row ``vcas_bright_column`` at every corner
    * - 18
      - An event soon after the previous one removed a larger packet.
      - moderate
-     - ROW18_FIX
-     - ROW18_COVER
+     - The unsettled node was the VPW device's drain, left near the trip
+       level when the switch opens, which widened the next pulse by 5.7%.
+       XMclear takes it to VSS while the delay has timed out. The pulse is
+       now about 20 ns, so the pixel's dead time is about 21 ns at tt, and
+       close events are placed after the measured re-arm time rather than
+       at 15 and 25 ns. Events 3 ns after re-arm differ by 1.94% at
+       ff_hot, and 12 ns after by 0.58%.
+     - ``spacing`` bench, rows ``spacing_from_rearm`` (3%) and
+       ``spacing_settled`` (1%) at every corner

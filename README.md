@@ -102,6 +102,8 @@ it, and the figures above assume the following.
   cascode gates draw about 20 fC from VCAS at every event, so the VCAS source
   must supply current: 32 uA for a row of 256 firing every 160 ns in test
   mode, and about 20 nA for every pixel counting at 1 Mcount/s.
+- The VCAS column line is at least 1 um of met1 over 2.56 mm. A column whose
+  every pixel counts at 10 Mcount/s draws about 50 uA from it.
 - Every bias line runs down its own column from a bus at the array edge. A
   row-wide INJ burst then loads each column line with one pixel, as a photon
   does. The buses carry 1 nF of MIM decoupling on VCAS and VPW and 100 pF on
