@@ -5,7 +5,4 @@ Xsf VDD STORE SOURCE VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.
 
 * SELECT SWITCH
 Xsel SOURCE SEL COL VSS sky130_fd_pr__nfet_01v8_lvt w=35 l=0.35 nf=7 ad=8.95 as=8.95 pd=43.58 ps=43.58 ; Msf length and ten times its W/L, so it stays in triode at the reset level
-
-* WIRE LOADS
-Cwire_source SOURCE VSS 0.5f ; wire estimate
 .ends

@@ -8,8 +8,4 @@ XMcl SPAD VDD DET VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=1 as=1 pd=5 ps=5 
 
 * INJECTION
 XMinj SPAD INJ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21 ; takes SPAD from rest to the detector trip in 0.39 ns against Mq at ss_cold
-
-* WIRE LOADS
-Cwire_spad SPAD VSS 2f ; wire estimate, pixel pad to the SPAD cathode
-Cwire_det DET VSS 0.5f ; wire estimate
 .ends frontend

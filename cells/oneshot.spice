@@ -53,8 +53,4 @@ XMtg_n pulse_n VDD pulse_n_pass VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 XMtg_p pulse_n VSS pulse_n_pass VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; never off, so short L adds no leakage
 XMo_p PULSE pulse_n_pass VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; same as XMob_p
 XMo_n PULSE pulse_n_pass VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; same as XMob_n
-
-* WIRE LOADS
-Cwire_det DET VSS 0.5f ; wire estimate
-Cwire_delay delay VSS 0.3f ; wire estimate
 .ends oneshot

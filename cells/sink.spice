@@ -26,9 +26,4 @@ Xup_vdd GATE_VDD PULSE VCAS VCAS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 
 Xhold_vdd GATE_VDD GATE_STORE VCAS VCAS sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; same as Xhold_store
 Xlock_vdd GATE_VDD GATE_STORE MID_VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71 ; same as Xlock_store
 Xdn_vdd MID_VDD PULSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 ; same as Xdn_store
-
-* WIRE LOADS
-Cwire_tail TAIL VSS 0.5f ; wire estimate
-Cwire_gate_store GATE_STORE VSS 0.3f ; wire estimate
-Cwire_gate_vdd GATE_VDD VSS 0.3f ; wire estimate
 .ends
