@@ -312,7 +312,7 @@ DEVICES = [
     ("XMtg_p", "pfet_01v8", 1.26, 0.15, 1, ("pulse_n", "VSS", "pulse_n_pass", "VDD")),
     ("XMo_p", "pfet_01v8", 1.26, 0.35, 1, ("PULSE", "pulse_n_pass", "VDD", "VDD")),
     ("XMo_n", "nfet_01v8", 0.64, 0.15, 1, ("PULSE", "pulse_n_pass", "VSS", "VSS")),
-    ("XCd", "cap_mim_m3_1", 3.3, 3.3, 1, ("delay", "VSS")),
+    ("XCd", "cap_mim_m3_1", 3.0, 3.0, 1, ("delay", "VSS")),
     # sink
     ("Xdis", "nfet_01v8", 0.6, 20, 1, ("TAIL", "VDIS", "SOURCE", "VSS")),
     ("Xstandby", "nfet_01v8", 0.42, 0.5, 1, ("SOURCE", "STBY_N", "VSS", "VSS")),
@@ -483,10 +483,21 @@ COLUMN_LINES = {   # net: (x centre, width)
 # MIM CAPACITORS
 # C_S and C_D share one metal 3 bottom plate on VSS, which faces the routing.
 # Each capm is the top plate, reached through via3 from its metal 4.
-CS_BOX = (11.85, 10.6, 21.7, 20.45)
-CD_BOX = (11.85, 5.8, 15.15, 9.1)
+CS_CORNER = (21.7, 20.45)  # top right of C_S
+CD_CORNER = (11.85, 9.1)   # top left of C_D, 1.5 below C_S so that the plates stay 1.2 apart
 PLATE_ENCLOSURE = 0.14
 TOP_PLATE_INSET = 0.195
+
+
+def capacitor_boxes():
+    _, _, cs_w, cs_l, _, _ = TABLE["Xcs"]
+    _, _, cd_w, cd_l, _, _ = TABLE["XCd"]
+    cs = (CS_CORNER[0] - cs_w, CS_CORNER[1] - cs_l, CS_CORNER[0], CS_CORNER[1])
+    cd = (CD_CORNER[0], CD_CORNER[1] - cd_l, CD_CORNER[0] + cd_w, CD_CORNER[1])
+    return tuple(snap(v) for v in cs), tuple(snap(v) for v in cd)
+
+
+CS_BOX, CD_BOX = capacitor_boxes()
 
 
 def build():
@@ -527,14 +538,11 @@ def capacitors(canvas):
         canvas.box("m3", x1 - PLATE_ENCLOSURE, y1 - PLATE_ENCLOSURE,
                    x2 + PLATE_ENCLOSURE, y2 + PLATE_ENCLOSURE)
         inset = TOP_PLATE_INSET
-        canvas.box("m4", x1 + inset, y1 + inset, x2 - inset, y2 - inset)
-        columns = int((x2 - x1 - 0.7 - 0.2) / 0.4) + 1
+        canvas.box("m4", x1 + inset, y1 + inset, x1 + inset + 0.6, y2 - inset)
         rows = int((y2 - y1 - 0.7 - 0.2) / 0.4) + 1
-        first_x = (x1 + x2) / 2 - (columns - 1) * 0.2
         first_y = (y1 + y2) / 2 - (rows - 1) * 0.2
-        for i in range(columns):
-            for j in range(rows):
-                canvas.centred("via3", first_x + i * 0.4, first_y + j * 0.4, 0.2, 0.2)
+        for j in range(rows):
+            canvas.centred("via3", x1 + inset + 0.3, first_y + j * 0.4, 0.2, 0.2)
 
     # plate between the two, and the shield over the gap
     canvas.box("m3", CD_BOX[0] - PLATE_ENCLOSURE, CD_BOX[3], CD_BOX[2] + PLATE_ENCLOSURE, CS_BOX[1])
@@ -770,7 +778,7 @@ def route(canvas, strips):
     nx, ny = at("sw", "delay")
     via((nx, 8.0), "li", "m1", li_pad=False)
     wire("m1", (px, 11.2), (px, L3), (nx, L3), (nx, 8.0))
-    wire("m4", drop, (drop[0], 8.6), (12.3, 8.6), width=0.5)
+    wire("m4", drop, (drop[0], 8.6), (12.3, 8.6), width=0.3)
 
     # timeout
     x, y = at("thr_n", "timeout")
