@@ -34,7 +34,7 @@ XMpn_nb pulse_stack timeout_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0
 XMpre delay busy VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; recharges C_D in under 1 ns
 XMsw delay busy starve VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drops under 20 mV at 4.5 uA
 XMpw starve VPW VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 12 um2 for a 1.2% match, mirrored by the bias generator
-XCd delay VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; C_D 20 fF, which with 10 fF of device load and 4 fF of drawn wiring on delay gives 8 ns at tt
+XCd delay VSS sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95 ; C_D 19.6 fF, which with 10 fF of device load and 4 fF of drawn wiring on delay gives 8 ns at tt
 
 * DELAY THRESHOLD
 XMthr_p timeout delay VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 um2 each holds the trip spread near 0.35% of the swing

@@ -312,7 +312,7 @@ DEVICES = [
     ("XMtg_p", "pfet_01v8", 1.26, 0.15, 1, ("pulse_n", "VSS", "pulse_n_pass", "VDD")),
     ("XMo_p", "pfet_01v8", 1.26, 0.35, 1, ("PULSE", "pulse_n_pass", "VDD", "VDD")),
     ("XMo_n", "nfet_01v8", 0.64, 0.15, 1, ("PULSE", "pulse_n_pass", "VSS", "VSS")),
-    ("XCd", "cap_mim_m3_1", 3.0, 3.0, 1, ("delay", "VSS")),
+    ("XCd", "cap_mim_m3_1", 2.95, 2.95, 1, ("delay", "VSS")),
     # sink
     ("Xdis", "nfet_01v8", 0.6, 20, 1, ("TAIL", "VDIS", "SOURCE", "VSS")),
     ("Xstandby", "nfet_01v8", 0.42, 0.5, 1, ("SOURCE", "STBY_N", "VSS", "VSS")),
@@ -335,8 +335,8 @@ DEVICES = [
     # matching dummies, every terminal on VSS
     ("DCAS1", "nfet_g5v0d10v5", 0.84, 3, 1, ("VSS", "VSS", "VSS", "VSS")),
     ("DCAS2", "nfet_g5v0d10v5", 0.84, 3, 1, ("VSS", "VSS", "VSS", "VSS")),
-    ("DDIS1", "nfet_01v8", 0.42, 20, 1, ("VSS", "VSS", "VSS", "VSS")),
-    ("DDIS2", "nfet_01v8", 0.42, 20, 1, ("VSS", "VSS", "VSS", "VSS")),
+    ("DDIS1", "nfet_01v8", 0.45, 20, 1, ("VSS", "VSS", "VSS", "VSS")),  # the kit's 0.42/20 bin fails at ss
+    ("DDIS2", "nfet_01v8", 0.45, 20, 1, ("VSS", "VSS", "VSS", "VSS")),
     ("DPW1", "nfet_01v8", 0.42, 4, 1, ("VSS", "VSS", "VSS", "VSS")),
     ("DPW2", "nfet_01v8", 0.42, 4, 1, ("VSS", "VSS", "VSS", "VSS")),
 ]
@@ -375,9 +375,9 @@ P_ROW = 11.0       # one-shot p row, gates contacted below
 STRIPS = [
     # steered sink with its dummies, channels along y
     ("dis_dummy_left", ["DDIS1"], 0.3, 0.21, True, None, {}, {}),
-    ("dis", ["Xdis"], 1.5, 0.21, True, "SOURCE", {}, {}),
-    ("dis_dummy_right", ["DDIS2"], 2.88, 0.21, True, None, {}, {}),
-    ("standby", ["Xstandby"], 3.6, 0.85, False, "SOURCE", {}, {}),
+    ("dis", ["Xdis"], 1.53, 0.21, True, "SOURCE", {}, {}),
+    ("dis_dummy_right", ["DDIS2"], 2.91, 0.21, True, None, {}, {}),
+    ("standby", ["Xstandby"], 3.63, 0.85, False, "SOURCE", {}, {}),
     # steering cascodes with their dummies, sources on the left
     ("cas_dummy_top", ["DCAS2"], 4.0, 19.3, False, None, {"DCAS2": -1}, {}),
     ("cas_vdd", ["Xcas_vdd"], 4.0, 17.68, False, "TAIL", {"Xcas_vdd": -1}, {}),
@@ -445,7 +445,7 @@ TAPS = [
     ("n", (4.3, 12.45, 7.11, 12.74), ()),
     ("n", (8.9, 12.56, 20.2, 12.85), ()),
     ("n", (10.5, 5.9, 10.91, 6.31), ()),
-    ("p", (3.6, 0.135, 18.4, 0.425), ()),
+    ("p", (3.63, 0.135, 18.4, 0.425), ()),
     ("p", (10.0, 6.95, 18.3, 7.24), ()),
     ("p", (4.0, 20.575, 21.7, 20.865), ()),
 ]
@@ -470,7 +470,7 @@ ROW_LINES = {      # net: (y centre, width)
     "VSS_TOP": (20.72, 0.3),
 }
 COLUMN_LINES = {   # net: (x centre, width)
-    "VDIS": (2.38, LINE_WIDTH),
+    "VDIS": (2.405, LINE_WIDTH),
     "VCAS": (3.3, VCAS_WIDTH),
     "STBY_N": (4.14, LINE_WIDTH),
     "VPW": (0.6, LINE_WIDTH),
@@ -484,7 +484,7 @@ COLUMN_LINES = {   # net: (x centre, width)
 # C_S and C_D share one metal 3 bottom plate on VSS, which faces the routing.
 # Each capm is the top plate, reached through via3 from its metal 4.
 CS_CORNER = (21.7, 20.45)  # top right of C_S
-CD_CORNER = (11.85, 9.1)   # top left of C_D, 1.5 below C_S so that the plates stay 1.2 apart
+CD_CORNER = (15.15, 9.1)   # top right of C_D, 1.5 below C_S so that the plates stay 1.2 apart
 PLATE_ENCLOSURE = 0.14
 TOP_PLATE_INSET = 0.195
 
@@ -493,7 +493,7 @@ def capacitor_boxes():
     _, _, cs_w, cs_l, _, _ = TABLE["Xcs"]
     _, _, cd_w, cd_l, _, _ = TABLE["XCd"]
     cs = (CS_CORNER[0] - cs_w, CS_CORNER[1] - cs_l, CS_CORNER[0], CS_CORNER[1])
-    cd = (CD_CORNER[0], CD_CORNER[1] - cd_l, CD_CORNER[0] + cd_w, CD_CORNER[1])
+    cd = (CD_CORNER[0] - cd_w, CD_CORNER[1] - cd_l, CD_CORNER[0], CD_CORNER[1])
     return tuple(snap(v) for v in cs), tuple(snap(v) for v in cd)
 
 
@@ -778,7 +778,7 @@ def route(canvas, strips):
     nx, ny = at("sw", "delay")
     via((nx, 8.0), "li", "m1", li_pad=False)
     wire("m1", (px, 11.2), (px, L3), (nx, L3), (nx, 8.0))
-    wire("m4", drop, (drop[0], 8.6), (12.3, 8.6), width=0.3)
+    wire("m4", drop, (drop[0], 8.6), (CD_BOX[0] + TOP_PLATE_INSET + 0.3, 8.6), width=0.3)
 
     # timeout
     x, y = at("thr_n", "timeout")
@@ -1050,8 +1050,8 @@ def route(canvas, strips):
         canvas.via(x, 20.72, "m1", "m3")
     shield_y = snap((CD_BOX[3] + CS_BOX[1]) / 2)
     wire("m4", (9.8, shield_y), (CD_BOX[2], shield_y), width=0.34)
-    for x in (12.6, 13.8, 14.8):
-        canvas.centred("via3", x, shield_y, 0.2, 0.2)
+    for x in (CD_BOX[0] + 0.6, (CD_BOX[0] + CD_BOX[2]) / 2, CD_BOX[2] - 0.6):
+        canvas.centred("via3", snap(x), shield_y, 0.2, 0.2)
 
     # PORTS
     canvas.pin("m1", 0.0, 0.13, 0.5, 0.43, "VSS")
