@@ -544,7 +544,7 @@ def capacitors(canvas):
         for j in range(rows):
             canvas.centred("via3", x1 + inset + 0.3, first_y + j * 0.4, 0.2, 0.2)
 
-    # plate between the two, and the shield over the gap
+    # plate between the two
     canvas.box("m3", CD_BOX[0] - PLATE_ENCLOSURE, CD_BOX[3], CD_BOX[2] + PLATE_ENCLOSURE, CS_BOX[1])
 
 
