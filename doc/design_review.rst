@@ -133,7 +133,9 @@ Second reading of the plan
      - A configuration of kind analog for the drawn pixel with the inl row,
        DRC and LVS, and the pixel's layout key in the models configuration,
        so every bench there simulates the extracted pixel.
-     - LAYOUT_COVER
+     - `signoff run signoff/pixel.toml` (DRC, LVS, row ``inl`` on the
+       extracted pixel); every pixel bench of signoff/noatally.toml, rows
+       ``inl`` and ``droop`` among them
    * - P3
      - If PD also switched the pixel bias lines, the pixel would stop
        counting for the 18 us of each 20 us frame in which the column is off.

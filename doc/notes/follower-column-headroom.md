@@ -54,3 +54,7 @@ The delay threshold of the one-shot now sets its trip with an NMOS against a gat
 The step spread over 30 samples at tt is 3.25% (limit 4%). Every other row holds at its corners: droop 3.40 mV at ff_hot, average supply 0.937 uA at tt, power-down 1.76 nA at ff_hot, wake 261 ns at worst, read noise 0.20 mV at worst, zero-width charge 3.7%, event spacing 0.06%, standby event 1.44 mV, and 4.33 mV at ff_hot for the mean step while PD is high (limit 3.2 to 4.8 mV).
 
 Because the step now follows VDD in part, the largest steps are at high supply, where COL starts higher. At the crossing of slow and cold with 1.98 V the margin is recorded with the other crossings of the ranges.
+
+## Where the row stands
+
+Attempt 3 met the row on the schematic (113.1 mV at ss_cold), but its threshold stage is not drawn, and the schematic follows the drawing (see Step drift with temperature, Not in the drawn pixel). Independently of the three attempts, the sink moved to 40 nA with a 20 ns pulse (see Standby switch and the array's release charge), which shortened the step at ss_cold. On the extracted pixel with the inverter threshold the margin is 31.0 mV at ss_cold (INL 0.67%, all 128 and the first 20 counted), from `signoff sim signoff/noatally.toml count --corner ss_cold --samples 0`. The row stays pending. It is not out of reach, since attempt 3 is the fix once drawn.

@@ -41,3 +41,7 @@ The load size sets the balance. A stronger load raises the trip and brings back 
     signoff sim signoff/noatally.toml packet --corner ss_cold,ff_hot --samples 0 -j 2
 
 The price is a partial tracking of VDD, about 1.0% of step for each 1% of supply. At the three corners the two drifts oppose each other, but at the crossings of the ranges (slow and cold at 1.98 V, fast and hot at 1.62 V) they add, and the crossings record those cases. The threshold draws about 30 fC from VDD at each event, which the supply row shows as 0.937 uA at tt against 0.908 uA before. The step spread over 30 samples at tt is 3.25%, as before.
+
+## Not in the drawn pixel
+
+The pixel was drawn with the inverter threshold, and this change came too late for the drawing. The schematic has gone back to the inverter (XMthr_p W 2 L 0.5, XMthr_n W 0.5 L 2) so that LVS matches, and C_D is the drawn 2.95 um square. The NMOS-trip threshold waits for the next drawing of the one-shot's p row, where its L 3 um load does not fit beside the delay precharge as the row is now placed.

@@ -1,0 +1,143 @@
+# Pixel layout
+
+The pixel is drawn by layout/pixel.py with klayout.db as one cell, `pixel`, in
+build/gds/pixel.gds (`make layout`). The script draws its own transistors as
+diffusion strips, with the layers and enclosures that Magic's own device
+generators use, so that Magic's extraction recognises every device kind. All
+devices stand in one table at the top of the script (name, kind, W, L,
+fingers, nets), taken from cells/*.spice. A resize there moves the drawn
+device, and the strips and routes that refer to it follow. The GDS is never
+committed, and doc/pixel_layout.png is written from it by layout/plot.py
+(`make plot`).
+
+![Pixel layout](pixel_layout.png)
+
+## Floorplan
+
+The cell is 22.0 um by 21.0 um (462 um2), against an aim of 20 um by 20 um.
+Mdis has a 20 um channel, so one side of the cell is at least 20.9 um with its
+contacts. We put it, with its dummies, along the left edge with its channel
+running up the cell.
+
+- Left edge: Mdis and its two dummies, channels along y, TAIL at the top and
+  its source at the bottom, tied to the VSS rail in li.
+- Top left: the steering cascodes with their dummies, the reset device in its
+  own thick-oxide n-well on VDD, and the storage node's corner, where the
+  cascode drain, the reset drain and the follower gate meet.
+- Top middle: the source follower and the seven 5 um fingers of the select
+  switch.
+- Middle: the cascode gate drivers in their n-well on VCAS, then the one-shot's
+  threshold, delay, latch and output stages as a p row over an n row, with
+  every p and n gate pair lined up across one channel. XMclear sits at the
+  left end of the n row beside the delay switch, sharing its starve node in li.
+- Bottom: the VPW device with its dummies, the detector, sharpener and
+  restorer in their own n-well, and the thick-oxide frontend (injection
+  device, clamp, detector NMOS and the quench PMOS in its n-well on VQ).
+- C_S covers the top right quarter over the follower and part of the
+  one-shot, and C_D sits 1.5 um below it over the one-shot's latch.
+
+Two thick-oxide areas hold the 5 V devices. The thick-oxide n-wells (VQ and
+the reset device's VDD well) stand at least 2 um from every other well, as
+Magic's rules require.
+
+## Matching
+
+- The two steering cascodes (W 0.84, L 3) lie one above the other with their
+  sources (TAIL) on the left, so both conduct in the same direction. A dummy of
+  the same size lies above and below the pair, every gap is 0.78 um, and every
+  gate contact sits below its device.
+- Mdis (W 0.6, L 20) and the VPW device (W 3, L 4) both have their channels
+  along y. Each has a dummy on either side at the same gap of 0.78 um: W 0.45,
+  L 20 beside Mdis (the kit's 0.42/20 model bin fails at ss, see the note on
+  the Mdis dummies) and W 0.42, L 4 beside the VPW device.
+- Dummies have every terminal on VSS, so LVS drops them. Their gate contacts
+  sit beside their tied ends.
+- C_D and C_S are cap_mim_m3_1 on one metal 3 plate, 1.5 um apart, which
+  keeps the two bottom plates 1.2 um apart as the kit's deck requires.
+
+## Storage node and shielding
+
+C_S (W = L = 9.85 um) has its metal 3 plate, the one that faces the routing,
+on VSS. STORE is the capm top plate, reached through a column of via3 from a
+metal 4 strap. STORE joins the cascode drain and the reset drain on metal 1,
+rises on metal 2 to the follower gate and to a metal 3 and metal 4 drop beside
+C_S, and reaches the strap on metal 4. The metal 3 plate runs on under that
+metal 4 run, so the plate lies between STORE and everything below it.
+
+No node that switches at each event runs over, under or beside STORE's plate
+or wire without VSS between them:
+
+- The metal 3 plate on VSS lies under C_S and under STORE's metal 4 run.
+- A metal 4 strip on VSS covers the gap between C_S and C_D, and between C_S
+  and C_D's metal 4 run to its drop.
+- A metal 1 strip on VSS lies between the PULSE and PULSE_B runs and the
+  follower gate. It cut PULSE_B's extracted coupling to STORE from 0.055 fF
+  to 0.006 fF.
+- STORE's neighbours on metals 1 and 2 are VDD and RST_N, which do not switch
+  at an event. The cascode gate lines, the one-shot and the frontend stay at
+  least 1 um away.
+
+Extracted coupling from STORE to the nodes that switch at each event, on the
+first drawing, before XMclear was added
+(`signoff extract signoff/pixel.toml pixel`, the `Cw` lines of
+build/extracted/pixel.spice):
+
+| Node | Coupling to STORE |
+|---|---|
+| GATE_STORE (the cascode's own gate, beside its drain contact) | 0.058 fF |
+| GATE_VDD | 0.022 fF |
+| delay | 0.014 fF |
+| TAIL | 0.014 fF |
+| PULSE_B | 0.006 fF |
+| PULSE | 0.006 fF |
+| hit_b, busy, timeout | 0.003 fF or less each |
+
+Each of these nodes returns to its level after the event, so none leaves a net
+charge on STORE. STORE's total wiring is 3.8 fF, 2.6 fF of it to VSS.
+
+## Ports
+
+Column lines run down a column of pixels on metal 2, and row lines run along a
+row on metal 1. Every one crosses the cell from edge to edge, so pixels abut
+into an array. VCAS is 1 um wide (`VCAS_WIDTH`), because a column whose
+every pixel counts draws about 50 uA on it. The other bias and logic columns are
+0.2 um wide (`LINE_WIDTH`).
+
+| Port | Layer | Runs | Position |
+|---|---|---|---|
+| VSS | metal 1, metal 2 | rows at both edges, and a column | rows at y 0.28 and 20.72, column at x 1.2 |
+| VDD | metal 2 | column | x 10.62 |
+| VQ | metal 2 | column | x 18.4 |
+| VPW | metal 2 | column | x 0.6 |
+| VDIS | metal 2 | column | x 2.405 |
+| VCAS | metal 2 | column, 1 um wide | x 3.3 |
+| SEL | metal 2 | column | x 12.0 |
+| COL | metal 2 | column | x 17.35 |
+| VQB | metal 2 | column | x 19.96 |
+| INJ | metal 1 | row | y 0.78 |
+| RST_N | metal 1 | row | y 20.22 |
+| SPAD | metal 1 | inside the cell | y 5.8, x 15.1 to 20.0 |
+
+Column pins are labelled at the bottom edge and row pins at the left edge.
+SPAD is a port on metal for the SPAD's cathode, which is not drawn. STORE and
+PULSE carry labels in the top cell, so benches can probe them even under a
+layout fault.
+
+## Checks
+
+`signoff run signoff/pixel.toml` checks the drawn pixel: DRC with the kit's
+KLayout deck and Magic's full rules, LVS with Magic and netgen, the extracted
+wiring, and the inl row on the extracted pixel at tt, ss_cold and ff_hot. The
+README's table of results gives the figures of the last clean-clone run.
+Antenna and density rules are not run. The column load stays a schematic and
+enters the pixel's benches through `[spice] include`, because signoff leaves a
+row unmeasured when a listed cell has no layout.
+
+The models configuration (signoff/noatally.toml) lists the pixel with its
+layout too, so every bench there that instantiates the pixel simulates the
+extraction. The rearm bench instantiates the front end, one-shot, sink and
+storage on their own, so it runs on their schematics, which have lost their
+estimated wire loads.
+
+The planted layout fault (tests/faults/store_on_routing_plate.patch) puts
+STORE on the plate that faces the routing, and LVS catches it.
