@@ -48,39 +48,60 @@ capacitor rather than on the absolute current or the mobility.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), taken
-from the sign-off run `signoff run signoff/noatally.toml` that `.ci/run`
-made on a clean clone of this revision (verdict SIGNOFF OPEN, every open item
-in signoff/pending). Nothing here comes from an extracted layout or from the
-model, which is not built yet.
+![Pixel layout](doc/pixel_layout.png)
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| INL over 0 to 128 counts | 2% of full scale | 0.47% | 0.28% | 0.64% | met |
-| Counted (0.5 to 1.5 median steps) | 128 of 128 | 128 | 128 | 128 | met |
-| Step at the storage node | 3.8 to 4.2 mV at tt | 4.00 mV | | | met |
-| Step spread, sigma/mean, 30 samples | 4% (stretch 2%) | 3.06% | | | met, stretch missed |
-| Injected against photon step | 3% | 0.74% | 0.04% | 0.97% | met |
-| Re-arm | 50 ns | 12.6 ns | 12.7 ns | 12.5 ns | met |
-| Droop over 100 us, worst of reset and full scale | 4 mV at ff_hot | | | 3.05 mV | met |
-| Wake, COL within 2 mV after PD release | 1 us | 249 ns | 210 ns | 261 ns | met |
-| Average supply, 1 Mcount/s, 10% readout | 1.2 uA at tt | 0.917 uA | | | met |
-| Power-down current | 50 nA at ff_hot | | | 1.55 nA | met |
-| Read noise, estimate from .noise and kT/C | 0.5 mV (stretch) | 0.18 mV | 0.17 mV | 0.20 mV | met |
-| Model against transistors after 128 counts | 5 mV | | | | not built |
-| Burst generator bench, reset test, flow | 0 failures, slack 0 | | | | not built |
+The pixel is drawn (doc/layout.md), 22.0 um by 21.0 um (465 um2 in the LVS
+report), with DRC clean in the kit's KLayout deck and in Magic's full rules
+and LVS matching, from `signoff run signoff/pixel.toml` (SIGNOFF PASS).
+
+Every figure below comes from the sign-off runs that `.ci/run` made on a clean
+clone of revision 31ed2e4 (`signoff run signoff/noatally.toml`, verdict
+SIGNOFF OPEN, and `signoff run signoff/pixel.toml`). Every bench that
+instantiates the pixel simulates its extracted netlist, so those figures are
+extracted (marked x). The rearm bench instantiates the front end, one-shot,
+sink and storage on their own and runs on their schematics (marked s), and the
+read-noise estimate simulates the follower and column load alone (s). signoff
+labels the netlist of every row of the models configuration "schematic", but
+the inl figures there equal those of the pixel configuration, which names the
+layout. Nothing here comes from the model, which is not built yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| INL over 0 to 128 counts | 2% of full scale | 0.80% | 0.67% | 0.96% | x | met |
+| Counted (0.5 to 1.5 median steps) | 128 of 128 | 128 | 128 | 128 | x | met |
+| Step at the storage node | 3.8 to 4.2 mV at tt | 3.97 mV | | | x | met |
+| Step spread, sigma/mean, 30 samples | 4% (stretch 2%) | 3.52% | | | x | met, stretch missed |
+| Injected against photon step | 3% | 2.31% | 452.7% | 2.74% | x | missed at ss_cold, pending |
+| Re-arm | 50 ns | 18.5 ns | 25.7 ns | 14.9 ns | s | met |
+| Droop over 100 us, worst of reset and full scale | 4 mV at ff_hot | | | 3.27 mV | x | met |
+| Wake, COL within 2 mV after PD release | 1 us | 657 ns | 597 ns | 583 ns | x | met |
+| Average supply, 1 Mcount/s, 10% readout | 1.2 uA at tt | 0.933 uA | | | x | met |
+| Power-down current | 50 nA at ff_hot | | | 41.8 nA | x | met |
+| Read noise, estimate from .noise and kT/C, two samples | 0.5 mV (stretch) | 0.24 mV | 0.22 mV | 0.26 mV | s | met |
+| Model against transistors after 128 counts | 5 mV | | | | | not built |
+| Burst generator bench, reset test, flow | 0 failures, slack 0 | | | | | not built |
 
 The project's own rows, from the design review:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Packet charge at zero pulse width | 10% of the packet | 2.9% | 1.9% | 3.9% | met |
-| Step near full scale against near reset | 1% | 0.31% | 0.41% | 0.60% | met |
-| Step 160 ns against 100 ns after the last event | 1% at ff_hot | | | 0.07% | met |
-| COL above the column source's 0.35 V compliance | 50 mV | 294 mV | 9.7 mV | 566 mV | missed at ss_cold, pending |
+| Packet charge at zero pulse width | 10% of the packet | 1.65% | 2.90% | 1.11% | met |
+| Step near full scale against near reset | 1% | 0.19% | 0.34% | 0.35% | met |
+| Step 160 ns against 100 ns after the last event | 1% at ff_hot | | | 0.03% | met |
+| Step 3 ns or more after re-arm, against 100 ns after | 3% | 0.72% | 0.49% | 0.50% | met |
+| Step 12 ns or more after re-arm, against 100 ns after | 1% | 0.18% | 0.16% | 0.31% | met |
+| One pulse per avalanche | 1 | 1 | 1 | 1 | met |
+| Step window | 2.8 to 5.6 mV | 3.97 mV | 4.44 mV | 3.66 mV | met |
+| Far pixel of a bright column against a dark one | 1% | 0.55% | 0.55% | 1.96% | missed at ff_hot, pending |
+| COL above the column source's 0.35 V compliance | 50 mV | 301 mV | 31.0 mV | 564 mV | missed at ss_cold, pending |
 | First 20 counts after reset counted | 20 | 20 | 20 | 20 | met |
-| Avalanche in standby, storage change | 4 mV at ff_hot | | | 1.45 mV | met |
-| Mean step while PD is high | 3.2 to 4.8 mV | 3.94 mV | | 3.51 mV | met |
+| First step 1 us after PD release, against the column on throughout | 3% | 0.00% | 0.00% | 0.05% | met |
+| Mean step while PD is high | 3.2 to 4.8 mV | 3.91 mV | | 3.59 mV | met |
+
+Both planted faults are caught: STORE on the routing plate fails LVS in the
+pixel configuration, and C_D drawn oversize fails the step window. The
+crossings of the supply, temperature and passive ranges are in
+doc/crossings.md (outside CI).
 
 Every row that is not met, and every part not built yet, stands in
 signoff/pending with its reason. The `signoff run` verdict stays SIGNOFF OPEN
@@ -140,8 +161,9 @@ high. Its power-down current is the running sink (40 nA) and leakage.
 
 The project needs the `signoff` command, which is installed on the machine and
 is the project's sign-off. Only a run whose last line reads SIGNOFF PASS is
-signed off. It also needs ngspice, Icarus Verilog, Python 3 with pip, make and
-the sky130A kit under PDK_ROOT.
+signed off. It also needs ngspice, Icarus Verilog, Magic, netgen, KLayout's
+Python module (the Python at $PYTHON_EXE), Python 3 with pip, make and the
+sky130A kit under PDK_ROOT.
 
 On a fresh machine, one command runs the main job, the pixel's count bench at
 tt, and prints its figures:
@@ -154,8 +176,10 @@ and one runs the tests:
 
 Both install the Python packages that they need. `make bench BENCH=hold
 CORNER=ff_hot` runs any bench at one corner, and `make signoff` runs the whole
-sign-off (CI runs `.ci/run`, which runs the tests, then `signoff run` on each
-configuration in signoff/, then prints signoff/pending).
+sign-off (CI runs `.ci/run`, which runs the tests, draws the pixel with
+`make layout`, then runs `signoff run` on each configuration in signoff/ and
+prints signoff/pending). `make crossings` runs the crossings of the ranges
+outside CI, and `make plot` redraws doc/pixel_layout.png from the layout.
 
 ## Layout of the repository
 
@@ -163,8 +187,10 @@ configuration in signoff/, then prints signoff/pending).
 |---|---|
 | cells | one SPICE subcircuit a block |
 | benches | ngspice decks, the SPAD bench model, the array bias generator, the INJ driver |
+| layout | the klayout.db script that draws the pixel, and its plot generator |
 | rtl | the burst generator |
 | noatally | measurement code (step, INL, settling) used by the benches |
-| tests | pytest cases on synthetic waveforms in tests/cases |
-| signoff | the sign-off configuration, its locked limits and the pending list |
-| doc | design review table and design notes |
+| tests | pytest cases on synthetic waveforms in tests/cases, planted faults in tests/faults |
+| sweeps | the crossings configuration, outside CI |
+| signoff | the sign-off configurations (models and the drawn pixel), their locked limits and the pending list |
+| doc | design review table, layout, crossings, design notes, the layout plot (written by layout/plot.py) |

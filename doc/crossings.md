@@ -34,3 +34,30 @@ Revision afd226e8a8bc, schematic. Every run completed.
 | COL above 0.35 V (mV), limit 50 | 361.7 | 255.3 | 98.8 | 478.2 |
 
 One row is missed: the step near full scale differs from the step near reset by 1.005% at ff_hot_passives_high, against 0.65% at ff_hot, and ff_hot_vdd_low comes close at 0.92%.
+
+Run 1 was made on a circuit that the later repairs changed: the sink then ran at 100 nA for about 8 ns, and the bias lines carried no lumped pixel load. Its figures stand for that circuit only.
+
+## Run 2
+
+Revision 6ac68cf73c09, with the sink at 40 nA for about 20 ns, XMclear, the loaded bias lines and column, and the drawn pixel. The rearm bench runs on the block schematics; packet, wake and count simulate the extracted pixel. Every run completed. Command: `make crossings`.
+
+| Figure | ss_cold_vdd_high | ff_hot_vdd_low | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|
+| Re-arm (ns), limit 50 | 24.2 | 14.3 | 21.1 | 18.8 |
+| Pulses per avalanche | 1 | 1 | 1 | 1 |
+| Pulse width (ns) | 22.4 | 12.7 | 17.8 | 18.0 |
+| Step (mV), packet bench | 4.46 | 3.30 | 4.74 | 3.49 |
+| Wake (ns), limit 1000 | 562 | 607 | 595 | 587 |
+| First step 1 us after release, limit 3% | 0.02% | 0.06% | 0.02% | 0.03% |
+| INL, limit 2% | 0.69% | 0.95% | 0.64% | 0.98% |
+| Counted, first 20 counted | 128, 20 | 128, 20 | 128, 20 | 128, 20 |
+| Step near full scale against near reset, limit 1% | 0.11% | 0.43% | 0.24% | 0.36% |
+| COL above 0.35 V (mV), limit 50 | 345.6 | 281.3 | **-3.0** | 581.1 |
+| Bright column's step change, limit 1% | 0.29% | **1.16%** | 0.58% | **1.98%** |
+
+Three items are missed, and each stands in signoff/pending under crossings:
+
+- At ss with low passives the largest step (4.74 mV) takes COL 3.0 mV below the column source's 0.35 V compliance. INL there is still 0.64% and every count is counted, but there is no margin. This is the column headroom row at its worst crossing.
+- At both fast and hot crossings the far pixel of a bright column moves by more than 1%, as at ff_hot (1.96%). Most of the VCAS drop is the bench generator's own droop.
+
+The step misses its tt window at every crossing, which is expected: the window binds at tt, and the step window row (2.8 to 5.6 mV) holds at all four.
