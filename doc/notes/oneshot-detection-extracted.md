@@ -10,7 +10,7 @@ An avalanche holds SPAD low only until its current falls below the latching curr
 
 ## What was tried
 
-A quench current of 7 uA instead of 10 uA (the VQB generator's mirror at W 14 instead of 20) kept DET low longer, and the inject row passed at ss_cold (0.24%). The count bench at ss_cold then missed 6 of 128 counts, so detection stays marginal either way, and the change was reverted.
+A quench current of 7 uA instead of 10 uA (the VQB generator's mirror at W 14 instead of 20) kept DET low longer, and the inject row passed at ss_cold (0.24%). The count bench at ss_cold then missed 7 of 128 counts (INL 3.5%), so detection stays marginal either way, and the change was reverted.
 
 ## Fix, not yet made
 
