@@ -11,3 +11,5 @@ The SPAD cathode stayed at 0.630 V after the first avalanche, with the model's l
 ## Fix
 
 The hold term now compares the avalanche current itself, v(state) * v(current), with the latching current. A quench current below 30 uA then always quenches. The 30 samples give a spread of 3.06% with no outlier.
+
+The extracted pixel met the same point at ss_cold before the fix: the drawn Mq is two fingers of 5 um, which fall in another model bin than the single 10 um device, and at a cathode of 0.45 V they supply 17.5 uA against 15.9 uA. The packet_width bench on the extraction then saw two pulses for four avalanches.
