@@ -284,7 +284,7 @@ DEVICES = [
     ("XMcl", "nfet_05v0_nvt", 2, 0.9, 1, ("SPAD", "VDD", "DET", "VSS")),
     ("XMinj", "nfet_g5v0d10v5", 10, 0.5, 2, ("SPAD", "INJ", "VSS", "VSS")),
     # oneshot
-    ("XMdet_p", "pfet_01v8", 4, 0.25, 2, ("hit", "DET", "VDD", "VDD")),
+    ("XMdet_p", "pfet_01v8", 4, 0.18, 2, ("hit", "DET", "VDD", "VDD")),
     ("XMdet_n", "nfet_g5v0d10v5", 0.84, 1, 1, ("hit", "DET", "VSS", "VSS")),
     ("XMrest", "pfet_01v8", 0.42, 1, 1, ("DET", "busy", "VDD", "VDD")),
     ("XMsh_p", "pfet_01v8", 0.42, 0.35, 1, ("hit_b", "hit", "VDD", "VDD")),
@@ -403,7 +403,7 @@ STRIPS = [
     ("clamp", ["XMcl"], 13.8, 4.6, False, "DET", {"XMcl": -1}, {}),
     ("det_n", ["XMdet_n"], 13.8, 2.0, False, "VSS", {}, {}),
     # one-shot input stage, p side in the VDD well
-    ("det_p", ["XMdet_p"], 11.2, 4.4, False, "hit", {"XMdet_p": -1}, {}),
+    ("det_p", ["XMdet_p"], 11.2, 4.4, False, "hit", {"XMdet_p": -1}, {1: 0.36}),
     ("rest_sh_p", ["XMsh_p", "XMrest"], 10.5, 2.9, False, "hit_b", {"XMrest": -1, "XMsh_p": -1}, {}),
     ("sh_n", ["XMsh_n"], 11.0, 0.9, False, "hit_b", {}, {}),
     # one-shot threshold, delay, latch and outputs; p over n, gate pairs lined up

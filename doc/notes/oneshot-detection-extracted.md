@@ -12,6 +12,17 @@ An avalanche holds SPAD low only until its current falls below the latching curr
 
 A quench current of 7 uA instead of 10 uA (the VQB generator's mirror at W 14 instead of 20) kept DET low longer, and the inject row passed at ss_cold (0.24%). The count bench at ss_cold then missed 7 of 128 counts (INL 3.5%), so detection stays marginal either way, and the change was reverted.
 
-## Fix, not yet made
+## Fix
 
-The detector must reach the sharpener's trip well inside the shortest DET low time at ss_cold: a stronger detector PMOS or a lighter hit node in the drawing, checked with avalanches at the highest quench current that the latching margin allows. The inject_match row stays pending until then.
+The detector PMOS (XMdet_p, W 4 um) now has L 0.18 um instead of 0.25 um. With the extracted wiring of the drawn pixel, the inject deck of that run at ss_cold, with hit, hit_b and busy saved, gave:
+
+| XMdet_p | hit peak | avalanches counted of 16 |
+|---|---|---|
+| W 4, L 0.25 (drawn before) | 0.84 V | 3 |
+| W 6, L 0.25 | 1.19 V | 16 |
+| W 8, L 0.25 | 1.29 V | 16 |
+| W 4, L 0.18 | 1.68 V | 16 |
+
+A wider device did not fit the input stage's well in the drawing, and the shorter one takes less room. DET rests at VDD through the restorer, so the shorter channel adds no leakage in power-down. The middle source of the two fingers was lengthened to 0.36 um to keep the gate contacts 0.21 um apart. With the drawing redone, `signoff sim signoff/noatally.toml inject --corner ss_cold --samples 0` gave 0.23% (photon step 4.42 mV against an injected 4.41 mV).
+
+These probes must run with the start-up file that signoff writes (ngbehavior=hsa). A plain ngspice run of the same deck without it counted every avalanche with the old device, which hid the miss.
