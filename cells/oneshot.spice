@@ -4,7 +4,7 @@
 * The 5 V NMOS lifts the trip to about 0.55 VDD, midway between the avalanche low
 * (VQ - 1.2 V) and the clamp's high level. A thin-oxide inverter trips near 0.4 VDD,
 * and an lvt PMOS would leak 12 nA at ff_hot.
-XMdet_p hit DET VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide because it sees only 1.1 V of drive at ss_cold; L 0.18, since at 0.25 the drawn hit node peaked at 0.84 V on a short avalanche at ss_cold; DET rests at VDD, so it does not leak
+XMdet_p hit DET VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide because it sees only 1.1 V of drive at ss_cold; L 0.2, since at 0.25 the drawn hit node peaked at 0.84 V on a short avalanche at ss_cold, and 0.18 leaks 2.8 nA at ff_hot
 XMdet_n hit DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68 ; ratio to XMdet_p sets the trip
 
 * RESTORER

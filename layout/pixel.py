@@ -284,7 +284,7 @@ DEVICES = [
     ("XMcl", "nfet_05v0_nvt", 2, 0.9, 1, ("SPAD", "VDD", "DET", "VSS")),
     ("XMinj", "nfet_g5v0d10v5", 10, 0.5, 2, ("SPAD", "INJ", "VSS", "VSS")),
     # oneshot
-    ("XMdet_p", "pfet_01v8", 4, 0.18, 2, ("hit", "DET", "VDD", "VDD")),
+    ("XMdet_p", "pfet_01v8", 4, 0.2, 2, ("hit", "DET", "VDD", "VDD")),
     ("XMdet_n", "nfet_g5v0d10v5", 0.84, 1, 1, ("hit", "DET", "VSS", "VSS")),
     ("XMrest", "pfet_01v8", 0.42, 1, 1, ("DET", "busy", "VDD", "VDD")),
     ("XMsh_p", "pfet_01v8", 0.42, 0.35, 1, ("hit_b", "hit", "VDD", "VDD")),

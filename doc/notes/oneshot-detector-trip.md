@@ -16,3 +16,5 @@ The detector NMOS is a sky130_fd_pr__nfet_g5v0d10v5 (W 0.84 um, L 1 um), whose h
 | ff_hot | 0.78 V | 1.17 V (0.59 VDD) | 1.74 V |
 
 The trip keeps at least 0.35 V to either level at every corner. The figures come from private DC sweeps of the inverter and of the clamp alone, on the schematic.
+
+The table is for L 0.25 um. The detector PMOS now has L 0.2 um (see the note on short avalanches at ss_cold on the extracted pixel), which lifts the trip somewhat, and the DC sweeps were not repeated for it. The rows single_pulse and inject_match cover the changed device at every corner.
