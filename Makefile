@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/noatally.toml
 CORNER ?= tt
 
-.PHONY: setup count test signoff bench cases clean crossings layout plot
+.PHONY: setup count test signoff bench cases clean crossings layout plot datasheet-sweeps plots
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -63,3 +63,17 @@ plot: build/gds/pixel.gds layout/plot.py
 build/burst.vvp: rtl/burst.sv
 	mkdir -p build
 	iverilog -g2012 -s burst_cosim -o $@ $<
+
+# DATASHEET, outside CI
+# The plots read the run folders of the last `make signoff` and of the sweeps.
+# Away from 27 C and 1.8 V a point misses the step row, which holds at tt only,
+# and signoff sim then exits non-zero, so its status is not used here; the plot
+# script fails instead on any point that left no waveform.
+datasheet-sweeps: setup layout build/burst.vvp
+	rm -rf build/datasheet
+	-signoff sim $(CONFIG) packet --corner tt --samples 0 --at temp=-40,27,105 --out build/datasheet/temp
+	-signoff sim $(CONFIG) packet --corner tt --samples 0 --at vdd=1.62,1.8,1.98 --out build/datasheet/vdd
+
+plots:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements-doc.txt
+	$(PYTHON) doc/plots.py

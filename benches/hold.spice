@@ -20,8 +20,13 @@ Vtrig trig 0 pulse(0 1 103u 50p 50p 200p 100n 128)
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(xpix.store) v(trig)
 tran 0.2n 217u 0 1n
+let store = v(xpix.store)
+let trig = v(trig)
+wrdata hold.dat store trig
 meas tran reset_start find v(xpix.store) at=2u
 meas tran reset_end find v(xpix.store) at=102u
 meas tran full_start find v(xpix.store) at=116u

@@ -21,10 +21,12 @@ Vtrig trig 0 pulse(0 1 0.5u 50p 50p 200p 100n 4)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xpix.store) v(trig)
+save v(xpix.store) v(trig) v(col)
 tran 0.02n 0.95u 0 1n
 let store = v(xpix.store)
 let trig = v(trig)
-wrdata packet.dat store trig
+let col = v(col)
+wrdata packet.dat store trig col
+meas tran col_reset_v find v(col) at=0.45u
 .endc
 .end
