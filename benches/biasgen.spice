@@ -88,20 +88,22 @@ XNw10 gpw gpw VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps
 * Extra diode current for the zero-width extrapolation runs; zero otherwise
 Ipwtrim VDD gpw {10*pw_trim}
 
-* VCAS, 256 UNITS INTO 3200 CASCODE REPLICAS ON AN LVT DIODE
+* VCAS, 1024 UNITS INTO 12800 CASCODE REPLICAS ON AN LVT DIODE
 * The pixel's tail node sits at this diode's voltage, 0.27 V at ff_hot to 0.44 V
 * at ss_cold, enough for Mdis to stay saturated.
 * VCAS also charges the cascode gates, about 20 fC a pixel at each event, and a
-* diode only sinks. The branch therefore runs at 128 uA, well above the 32 uA
-* that a row firing every 160 ns draws on average. The m= copies share one
-* mismatch draw, which here only moves VCAS for the whole array.
-XPc1 gcas pref VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=256
-XNc1 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=640
-XNc2 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=640
-XNc3 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=640
-XNc4 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=640
-XNc5 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=640
-XNct ctail ctail VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6 m=256
+* diode only sinks. The branch runs at 512 uA, at the pixel cascode's current
+* density, so that a column whose every pixel counts at 10 Mcount/s (50 uA)
+* takes a tenth of it. At 128 uA that column moved the far pixel's step by
+* 1.96% at ff_hot, and at 320 uA by 0.92%. The m= copies share one mismatch
+* draw, which here only moves VCAS for the whole array.
+XPc1 gcas pref VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1024
+XNc1 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=2560
+XNc2 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=2560
+XNc3 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=2560
+XNc4 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=2560
+XNc5 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=2560
+XNct ctail ctail VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6 m=1024
 
 * VQB, REPLICA OF THE QUENCH PMOS AT ABOUT 10 UA
 XPq1 gqn pref VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -28,6 +28,19 @@ The VCAS column line is 1 um of met1 (about 320 Ohm), same command:
 
 Most of what is left is the generator's droop. A source that holds VCAS while a whole array counts is still to be designed (pending row array_vcas_source). The wider line also lets VCAS recover sooner after each event, which helps the step of close events.
 
+## Generator current on the extracted pixel
+
+On the drawn pixel the extraction adds to the cascode gates' charge, and the step change at ff_hot rose to 1.96% (clean-clone CI run of revision 31ed2e4), with 51 of the 58 mV drop at the bus. An earlier attempt raised TAIL through the VCAS replica's diode, which cost the count at ss_cold and was reverted. The bench generator's VCAS branch now runs at four times its current (512 uA) with four times the replica devices, so its levels stay where they were at every corner and only its output resistance falls. Same command, on the extracted pixel:
+
+| Generator current | Corner | VCAS drop | of which at the bus | Step change |
+|---|---|---|---|---|
+| 128 uA | ff_hot | 58 mV | 51 mV | 1.96% |
+| 320 uA | ff_hot | 38 mV | 28 mV | 0.92% |
+| 512 uA | ff_hot | 27 mV | 17 mV | 0.50% |
+| 512 uA | ss_cold | 27 mV | 14 mV | 0.06% |
+
+The quiescent VCAS was the same to 0.1 mV (1.0357 V at ff_hot), and the count at ss_cold gave 128 counts with INL 0.67%.
+
 ## Checks on the bench
 
 - Half the current at each end against eight taps at the middles of eight equal sections of the 0.14 um line, at ss_cold with the deck's other lines unchanged: VCAS drop 148.8 mV in both, step change 0.41% and 0.40%.
@@ -36,4 +49,4 @@ Most of what is left is the generator's droop. A source that holds VCAS while a 
 
 ## Array requirement
 
-The VCAS column line must be at least 1 um of met1 (or an equal resistance) over the 2.56 mm column. The pixel layout carries this width as its VCAS line parameter.
+The VCAS column line must be at least 1 um of met1 (or an equal resistance) over the 2.56 mm column. The pixel layout carries this width as its VCAS line parameter. The VCAS source must hold its level within about 17 mV at ff_hot while one column draws 50 uA, which the bench generator does at 512 uA.
