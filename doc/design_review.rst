@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed, by working concrete cases
 through it at the worst corner. A second reading of the plan added cases P1 to
-P4, and a review of the first circuit added cases 13 to 18. Each row names the
+P4, and a review of the first circuit added cases 13 to 18. Cases D1 to D3
+were found in the sign-off runs of the drawn pixel. Each row names the
 bench, row or test that would show the fault if it came back. A row marked
 pending is not built yet and stands in the pending list.
 
@@ -228,3 +229,46 @@ Review of the first circuit
        ff_hot, and 12 ns after by 0.58%.
      - ``spacing`` bench, rows ``spacing_from_rearm`` (3%) and
        ``spacing_settled`` (1%) at every corner
+
+Faults found on the drawn pixel
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+
+   * - D1
+     - On the extracted pixel at ss_cold, 13 of 16 avalanches after an
+       injected burst fired no pulse (inject_match 452.7%). DET stays below
+       the detector's trip for about 3 ns, and the detector output reached
+       only 0.84 V in that time with the drawn wiring on it.
+     - serious
+     - The detector PMOS has L 0.2 um instead of 0.25 um, and its output
+       now reaches 1.59 V. L 0.18 um reached 1.68 V but leaked enough to
+       bring power-down to 49.5 nA at ff_hot.
+     - ``inject`` bench, row ``inject_match``, and ``count`` bench, row
+       ``counted``, at every corner; ``power`` bench at ff_hot
+   * - D2
+     - The extracted one-shot missed one of four avalanches at ss_cold in the
+       packet_width bench, because hit_b ran beside the VDD column and
+       carried 1.2 fF to it, which slowed the latch past DET's recovery.
+     - moderate
+     - hit_b rises on its own metal 2 track clear of the VDD column.
+     - ``packet_width`` and ``count`` benches at every corner
+   * - D3
+     - The far pixel of a bright column moved its step by 1.96% at ff_hot on
+       the extracted pixel, 51 of the 58 mV VCAS drop being the bench
+       generator's own.
+     - moderate
+     - The bench generator's VCAS branch runs at 512 uA with its replicas
+       scaled alike, so its levels hold and its output resistance falls to
+       a quarter. The README's array requirements give the source's drop
+       at 50 uA. A source for a whole array counting is still pending.
+     - ``count`` bench, row ``vcas_bright_column``, at every corner;
+       pending row ``array_vcas_source``
