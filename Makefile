@@ -63,3 +63,12 @@ plot: build/gds/pixel.gds layout/plot.py
 build/burst.vvp: rtl/burst.sv
 	mkdir -p build
 	iverilog -g2012 -s burst_cosim -o $@ $<
+
+# BURST GENERATOR BENCHES
+.PHONY: logic flow
+
+logic:
+	$(PYTHON) -m noatally.logic
+
+flow:
+	$(PYTHON) flow/run.py
