@@ -77,3 +77,12 @@ datasheet-sweeps: setup layout build/burst.vvp
 plots:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements-doc.txt
 	$(PYTHON) doc/plots.py
+
+# BURST GENERATOR BENCHES
+.PHONY: logic flow
+
+logic:
+	$(PYTHON) -m noatally.logic
+
+flow:
+	$(PYTHON) flow/run.py
