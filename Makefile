@@ -63,3 +63,19 @@ plot: build/gds/pixel.gds layout/plot.py
 build/burst.vvp: rtl/burst.sv
 	mkdir -p build
 	iverilog -g2012 -s burst_cosim -o $@ $<
+
+# GAIN CALIBRATION, the array run outside CI
+# A 64 by 64 array of the real-number model, calibrated as the tester does.
+# The model's TICK_NS is raised to 20 ns, so that the run takes about two minutes
+# on one core. COL is read only once settled, so the tick does not move the counts.
+PIXEL_MODEL ?= rtl/pixel_model.sv
+CALIBRATION_TICK_NS ?= 20
+
+.PHONY: calibration-array calibration-cases
+
+calibration-array: setup
+	$(PYTHON) sweeps/calibration_array.py --model $(PIXEL_MODEL) --out build/calibration \
+	  --rows 64 --columns 64 --tick-ns $(CALIBRATION_TICK_NS)
+
+calibration-cases:
+	$(PYTHON) tests/cases/make_calibration_cases.py
