@@ -212,7 +212,7 @@ def calibrate(path):
 
 
 # ARRAY FIGURES
-def _worst(values, pixels, largest=True):
+def _extreme(values, pixels, largest=True):
     index = int(np.argmax(values) if largest else np.argmin(values))
     return float(values[index]), int(pixels[index])
 
@@ -225,9 +225,9 @@ def summary(calibrations):
     gains = np.array([item.gain_mv for item in calibrations])
     residuals = np.array([item.residual_pct for item in calibrations])
     mean = float(np.mean(gains))
-    lowest, lowest_pixel = _worst(gains, pixels, largest=False)
-    highest, highest_pixel = _worst(gains, pixels)
-    residual, residual_pixel = _worst(residuals, pixels)
+    lowest, lowest_pixel = _extreme(gains, pixels, largest=False)
+    highest, highest_pixel = _extreme(gains, pixels)
+    residual, residual_pixel = _extreme(residuals, pixels)
     return {
         "pixels": len(calibrations),
         "flagged": sum(1 for item in calibrations if item.flags),
@@ -267,7 +267,7 @@ def count_errors(calibrations, exposures):
 
     figures = {"exposures": len(pixels), "common_gain_mv": mean_gain}
     for name, errors in (("calibrated", own), ("common", common)):
-        worst, pixel = _worst(np.abs(errors), pixels)
+        worst, pixel = _extreme(np.abs(errors), pixels)
         figures[f"{name}_rms_counts"] = float(np.sqrt(np.mean(errors**2)))
         figures[f"{name}_worst_counts"] = worst
         figures[f"{name}_worst_pixel"] = pixel

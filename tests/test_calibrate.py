@@ -232,3 +232,12 @@ def test_bad_records_are_rejected(tmp_path, text, reason):
     raw.write_text(",".join(calibrate.HEADER) + "\n" + text)
     with pytest.raises(CalibrationError, match=reason):
         calibrate.run(raw, tmp_path / "table.csv")
+
+
+def test_dead_pixel_is_flagged_low_and_nonlinear(tmp_path):
+    raw = tmp_path / "raw.csv"
+    rows = [f"0,{count},1.3,1.3" for count in (0, 32, 64, 128)]
+    raw.write_text(",".join(calibrate.HEADER) + "\n" + "\n".join(rows) + "\nend,4\n")
+    (dead,) = calibrate.run(raw, tmp_path / "table.csv")
+    assert dead.gain_mv == pytest.approx(0.0, abs=1e-12)
+    assert dead.flags == ["gain_low", "nonlinear"]
