@@ -66,7 +66,7 @@ build/burst.vvp: rtl/burst.sv
 
 # GAIN CALIBRATION, the array run outside CI
 # A 64 by 64 array of the real-number model, calibrated as the tester does.
-# The model's TICK_NS is raised to 20 ns, so that the run takes about two minutes
+# The model's TICK_NS is raised to 20 ns, so that the run takes under three minutes
 # on one core. COL is read only once settled, so the tick does not move the counts.
 PIXEL_MODEL ?= rtl/pixel_model.sv
 CALIBRATION_TICK_NS ?= 20

@@ -6,7 +6,7 @@ The first calibration run of a 4 by 4 model array rejected every pixel: COL read
 
 ## Cause
 
-When SEL rises the column starts from the column source's compliance floor and settles with a time constant of 67 ns in the model. After 100 ns it was still 165 mV short, and it went on rising through the burst, which hid the burst's drop.
+When SEL rises the column starts from the column source's compliance floor and settles with a time constant of about 67 ns in the model. After 100 ns it was still 165 mV short, and it went on rising through the burst, which hid the burst's drop.
 
 ## Fix
 
