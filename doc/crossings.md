@@ -61,3 +61,23 @@ Three items are missed, and each stands in signoff/pending under crossings:
 - At both fast and hot crossings the far pixel of a bright column moves by more than 1%, as at ff_hot (1.96%). Most of the VCAS drop is the bench generator's own droop.
 
 The step misses its tt window at every crossing, which is expected: the window binds at tt, and the step window row (2.8 to 5.6 mV) holds at all four.
+
+## Run 3
+
+Revision f5834ea95430, with the detector PMOS at L 0.2 um and the bench generator's VCAS branch at 512 uA. The rearm bench runs on the block schematics; packet, wake and count simulate the extracted pixel. Every run completed. Command: `make crossings`.
+
+| Figure | ss_cold_vdd_high | ff_hot_vdd_low | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|
+| Re-arm (ns), limit 50 | 23.7 | 14.3 | 19.4 | 18.7 |
+| Pulses per avalanche | 1 | 1 | 1 | 1 |
+| Pulse width (ns) | 22.4 | 12.7 | 17.9 | 18.0 |
+| Step (mV), packet bench | 4.46 | 3.31 | 4.74 | 3.50 |
+| Wake (ns), limit 1000 | 562 | 607 | 595 | 587 |
+| First step 1 us after release, limit 3% | 0.02% | 0.03% | 0.00% | 0.03% |
+| INL, limit 2% | 0.68% | 0.95% | 0.62% | 0.98% |
+| Counted, first 20 counted | 128, 20 | 128, 20 | 128, 20 | 128, 20 |
+| Step near full scale against near reset, limit 1% | 0.13% | 0.38% | 0.64% | 0.19% |
+| COL above 0.35 V (mV), limit 50 | 343.8 | 275.5 | **-4.9** | 574.7 |
+| Bright column's step change, limit 1% | 0.02% | 0.43% | 0.13% | 0.49% |
+
+One item is missed. At ss with low passives the largest step (4.74 mV) takes COL 4.9 mV below the column source's 0.35 V compliance, with INL 0.62% and every count counted. It stands in signoff/pending under crossings, with the column headroom row. The bright column now holds at both fast and hot crossings.
