@@ -8,13 +8,13 @@ class WaveformError(ValueError):
     """A waveform file that cannot be trusted."""
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns the time vector and one array for each requested name. Comment
-    lines starting with '#' are skipped. Any other line that is not a row of
-    numbers of the header's width is an error, as is a time axis that does
-    not increase.
+    Returns the scale vector (time, or the swept source of a DC run) and one
+    array for each requested name. Comment lines starting with '#' are
+    skipped. Any other line that is not a row of numbers of the header's
+    width is an error, as is a scale that does not increase.
     """
     path = Path(path)
     if not path.is_file():
@@ -30,8 +30,8 @@ def read_wrdata(path, names):
             fields = text.split()
             if header is None:
                 header = [field.lower() for field in fields]
-                if header[0] != "time":
-                    raise WaveformError(f"{path}:{number}: header does not start with time")
+                if header[0] != scale:
+                    raise WaveformError(f"{path}:{number}: header does not start with {scale}")
                 continue
             if len(fields) != len(header):
                 raise WaveformError(
@@ -49,7 +49,7 @@ def read_wrdata(path, names):
     data = np.array(rows)
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
-        raise WaveformError(f"{path}: time goes backwards")
+        raise WaveformError(f"{path}: {scale} goes backwards")
 
     columns = []
     for name in names:

@@ -3,21 +3,24 @@
 
 module pixel_model #(
     // STORAGE NODE
-    parameter real RESET_V = 1.79,          // STORE just after RST_N is released
-    parameter real STEP_MV = 4.0,           // step near the reset level
-    parameter real STEP_CHANGE = 0.0,       // relative change of the step at full scale
-    parameter real FULL_SCALE_MV = 512.0,   // drop below RESET_V where STEP_CHANGE applies
-    parameter real STORE_MIN_V = 0.6,       // sink cascode leaves saturation, events stop
+    parameter real RESET_V = 1.805,         // STORE just after RST_N is released
+    parameter real STEP_MV = 3.98,          // step near the reset level
+    parameter real STEP_CHANGE = -0.009,    // relative change of the step at full scale
+    parameter real FULL_SCALE_MV = 517.0,   // drop below RESET_V where STEP_CHANGE applies
+    parameter real STEP_DELAY_NS = 25.0,    // from the event edge to the step at STORE
+    parameter real STORE_MIN_V = 0.5,       // sink cascode leaves saturation, events stop
     parameter real STORE_FF = 200.0,
-    parameter real LEAK_RESET_FA = 0.0,     // current out of STORE at the reset level
-    parameter real LEAK_FULL_FA = 0.0,      // and at full scale
-    parameter real LEAK_STEP_NS = 10.0,
+    parameter real LEAK_RESET_FA = 1750.0,  // current out of STORE at the reset level
+    parameter real LEAK_FULL_FA = 750.0,    // and at full scale
 
     // FOLLOWER AND COLUMN
-    parameter real SF_OFFSET_V = 0.4,
-    parameter real SF_GAIN = 0.85,
-    parameter real SF_CURVE = 0.0,          // per volt, about SF_OFFSET_V
-    parameter real COL_FLOOR_V = 0.35       // column source compliance
+    parameter real SF_OFFSET_V = 0.55,
+    parameter real SF_GAIN = 0.873,
+    parameter real SF_CURVE = 0.0,          // per volt, bow below RESET_V
+    parameter real SF_CUBIC = 0.0,          // per volt squared
+    parameter real COL_TAU_NS = 67.0,       // column settling
+    parameter real COL_FLOOR_V = 0.35,      // column source compliance
+    parameter real TICK_NS = 1.0
 ) (
     input  logic photon,
     input  logic inj,
@@ -27,12 +30,13 @@ module pixel_model #(
 );
 
     real store = RESET_V;
+    real target;
+
+    initial col = COL_FLOOR_V;
 
     // STEP PER EVENT
     function automatic real step_v(input real level);
-        real drop;
-        drop = (RESET_V - level) / (FULL_SCALE_MV * 1e-3);
-        return STEP_MV * 1e-3 * (1.0 + STEP_CHANGE * drop);
+        return STEP_MV * 1e-3 * (1.0 + STEP_CHANGE * (RESET_V - level) / (FULL_SCALE_MV * 1e-3));
     endfunction
 
     // LEAKAGE OUT OF STORE
@@ -44,9 +48,9 @@ module pixel_model #(
 
     // FOLLOWER TRANSFER
     function automatic real follow(input real level);
-        real over;
-        over = level - SF_OFFSET_V;
-        return SF_GAIN * over + SF_CURVE * over * over;
+        real drop;
+        drop = RESET_V - level;
+        return SF_GAIN * (level - SF_OFFSET_V) + SF_CURVE * drop ** 2 + SF_CUBIC * drop ** 3;
     endfunction
 
     function automatic real lower(input real level);
@@ -57,21 +61,33 @@ module pixel_model #(
     always @(negedge rst_n) store = RESET_V;
 
     // EVENTS
-    // A photon and an injected pulse remove the same packet.
-    always @(posedge photon) if (rst_n) store = lower(store - step_v(store));
-    always @(posedge inj) if (rst_n) store = lower(store - step_v(store));
-
-    // DROOP
-    // fA times ns over fF is 1e-9 V.
-    always #(LEAK_STEP_NS) begin
-        if (rst_n) store = lower(store - leak_fa(store) * LEAK_STEP_NS * 1e-9 / STORE_FF);
-        else store = RESET_V;
+    // A photon and an injected pulse remove the same packet. The packet lands at
+    // the end of the one-shot's pulse, and an edge during that time is lost, as
+    // in the pixel's own dead time.
+    always @(posedge photon) begin
+        if (rst_n) begin
+            #(STEP_DELAY_NS);
+            if (rst_n) store = lower(store - step_v(store));
+        end
     end
 
-    // COLUMN
-    always @* begin
-        if (sel && follow(store) > COL_FLOOR_V) col = follow(store);
-        else col = COL_FLOOR_V;
+    always @(posedge inj) begin
+        if (rst_n) begin
+            #(STEP_DELAY_NS);
+            if (rst_n) store = lower(store - step_v(store));
+        end
+    end
+
+    // DROOP AND COLUMN SETTLING
+    // fA times ns over fF is 1e-9 V.
+    always #(TICK_NS) begin
+        if (rst_n) store = lower(store - leak_fa(store) * TICK_NS * 1e-9 / STORE_FF);
+        else store = RESET_V;
+
+        if (sel && follow(store) > COL_FLOOR_V) target = follow(store);
+        else target = COL_FLOOR_V;
+        if (COL_TAU_NS > 0.0) col = col + (target - col) * (1.0 - $exp(-TICK_NS / COL_TAU_NS));
+        else col = target;
     end
 
 endmodule
