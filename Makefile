@@ -63,3 +63,13 @@ plot: build/gds/pixel.gds layout/plot.py
 build/burst.vvp: rtl/burst.sv
 	mkdir -p build
 	iverilog -g2012 -s burst_cosim -o $@ $<
+
+# REAL-NUMBER MODEL
+# Fit and agreement run at one corner, e.g. make model CORNER=ss_cold
+.PHONY: model model-cases
+
+model: setup layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+model-cases:
+	$(PYTHON) tests/cases/make_model_cases.py
