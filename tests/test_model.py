@@ -212,6 +212,31 @@ def test_incomplete_model_printout_is_rejected(text):
         model.parse_model_output(text)
 
 
+# COMMAND
+
+def test_command_without_its_run_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert model.main(["model", "/nonexistent/run"]) == 2
+
+
+@pytest.mark.parametrize("error", [model.FitError("fit"), model.SimulationError("ngspice"), WaveformError("file")])
+def test_command_fails_when_a_run_or_fit_fails(error, tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+
+    def failing(folder):
+        raise error
+
+    monkeypatch.setattr(model, "bench", failing)
+    assert model.main(["model", str(tmp_path)]) == 1
+
+
+def test_failed_ngspice_run_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setattr(model.subprocess, "run", lambda *args, **kwargs: model.subprocess.CompletedProcess(args, 1, "", "boom"))
+    with pytest.raises(model.SimulationError, match="exited with 1"):
+        model.ngspice(tmp_path, "reset", "title\n.end\n")
+
+
 # THE MODEL ITSELF
 
 def parameters(**changes):
