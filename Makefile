@@ -102,3 +102,13 @@ calibration-array: setup
 
 calibration-cases:
 	$(PYTHON) tests/cases/make_calibration_cases.py
+
+# REAL-NUMBER MODEL
+# Fit and agreement run at one corner, e.g. make model CORNER=ss_cold
+.PHONY: model model-cases
+
+model: setup layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+model-cases:
+	$(PYTHON) tests/cases/make_model_cases.py
