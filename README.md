@@ -44,7 +44,9 @@ capacitor rather than on the absolute current or the mobility.
 | follower | cells/follower.spice | Source follower and select switch |
 | colload | cells/colload.spice | Column current source with power-down, one per column |
 | pixel | cells/pixel.spice | The five pixel blocks wired together |
-| burst | rtl/burst.sv | Injection burst generator (first cut) |
+| burst | rtl/burst.sv | Injection burst generator, through the stock OpenROAD flow (flow/run.py) |
+| pixel_model | rtl/pixel_model.sv | Real-number model: step against level, reset level, droop, follower, column settling |
+| calibrate | noatally/calibrate.py | The tester's per-pixel gain and offset calibration (doc/calibration.md) |
 
 ## Results
 
@@ -161,9 +163,12 @@ high. Its power-down current is the running sink (40 nA) and leakage.
 
 The project needs the `signoff` command, which is installed on the machine and
 is the project's sign-off. Only a run whose last line reads SIGNOFF PASS is
-signed off. It also needs ngspice, Icarus Verilog, Magic, netgen, KLayout's
-Python module (the Python at $PYTHON_EXE), Python 3 with pip, make and the
-sky130A kit under PDK_ROOT.
+signed off. It also needs ngspice, Icarus Verilog, Magic, netgen, KLayout and its
+Python module (the Python at $PYTHON_EXE), Yosys and OpenROAD with the stock
+OpenROAD flow under $FLOW_HOME, Python 3 with pip, make and the sky130A kit
+under PDK_ROOT. The flow script leaves out the stock flow's `make lvs`, which
+fails as installed (KLayout stops on a pin-count mismatch in the platform's
+netlist).
 
 On a fresh machine, one command runs the main job, the pixel's count bench at
 tt, and prints its figures:
@@ -180,17 +185,23 @@ sign-off (CI runs `.ci/run`, which runs the tests, draws the pixel with
 `make layout`, then runs `signoff run` on each configuration in signoff/ and
 prints signoff/pending). `make crossings` runs the crossings of the ranges
 outside CI, and `make plot` redraws doc/pixel_layout.png from the layout.
+`make logic`, `make flow` and `make model CORNER=ss_cold` run the burst
+generator's testbench, its OpenROAD flow and the model's fit at one corner.
+Outside CI, `make calibration-array` calibrates a 64 by 64 array of the model
+as the tester would (doc/calibration.md), and `make datasheet-sweeps plots`
+redraws the datasheet's plots from the last `make signoff` run.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block |
-| benches | ngspice decks, the SPAD bench model, the array bias generator, the INJ driver |
+| benches | ngspice decks, the SPAD bench model, the array bias generator, the INJ driver, the model's decks, and the Icarus testbenches of the burst generator and the calibration array |
 | layout | the klayout.db script that draws the pixel, and its plot generator |
-| rtl | the burst generator |
-| noatally | measurement code (step, INL, settling) used by the benches |
+| rtl | the burst generator and the real-number pixel model |
+| flow | the stock OpenROAD flow script of the burst generator, its configuration and constraints |
+| noatally | measurement code (step, INL, settling) used by the benches, the model's fit, the logic bench's runner and the gain calibration |
 | tests | pytest cases on synthetic waveforms in tests/cases, planted faults in tests/faults |
-| sweeps | the crossings configuration, outside CI |
+| sweeps | the crossings configuration and the calibration array run, outside CI |
 | signoff | the sign-off configurations (models and the drawn pixel), their locked limits and the pending list |
-| doc | design review table, layout, crossings, design notes, the layout plot (written by layout/plot.py) |
+| doc | datasheet, calibration procedure, design review table, layout, crossings, design notes, the datasheet's plots (written by doc/plots.py) and the layout plot (written by layout/plot.py) |
