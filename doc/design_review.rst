@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed, by working concrete cases
 through it at the worst corner. A second reading of the plan added cases P1 to
-P4, and a review of the first circuit added cases 13 to 18. Cases D1 to D3
-were found in the sign-off runs of the drawn pixel. Each row names the
+P4, and a review of the first circuit added cases 13 to 18. Cases D1 to D4
+were found in the sign-off runs of the drawn pixel and of the calibration. Each row names the
 bench, row or test that would show the fault if it came back. A row marked
 pending is not built yet and stands in the pending list.
 
@@ -73,7 +73,12 @@ Review of the plan
      - serious
      - A burst starts only on a rising TEST_EN seen after it was low since
        reset.
-     - The first-cut RTL carries the rule. Its logic bench case is pending.
+     - ``logic`` bench (benches/burst_tb.sv), row ``logic_bench``: power-up
+       with TEST_EN high fires nothing in 300 clocks, a reset 2 ns into the
+       fifth pulse with TEST_EN high clears INJ and BUSY at once and fires
+       nothing in 300 clocks, and TEST_EN falling at each of the 16 spacing
+       phases leaves INJ and BUSY low within 3 clocks. Fault
+       ``fault_logic`` (a 3-bit spacing counter) fails the row.
    * - 8
      - DET returns to VDD only through the native clamp's subthreshold
        current, so the detector draws crowbar current after each event.
@@ -272,3 +277,13 @@ Faults found on the drawn pixel
        at 50 uA. A source for a whole array counting is still pending.
      - ``count`` bench, row ``vcas_bright_column``, at every corner;
        pending row ``array_vcas_source``
+   * - D4
+     - A calibration reading taken 100 ns after SEL rises catches COL still
+       settling up from the column source's floor (0.930 V against 1.096 V
+       settled), so every pixel reads as a burst that moved COL the wrong
+       way.
+     - moderate
+     - The tester waits 1 us after SEL rises and after the last pulse
+       before it reads COL (doc/calibration.md, Procedure).
+     - ``make calibration-array`` (outside CI); pytest case for a
+       wrong-way burst, which must be rejected
