@@ -38,11 +38,16 @@ XMpw starve VPW VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 
 * down to VSS over several ns through the device's own triode channel. XMclear takes it to
 * VSS while timeout is high, so the next event finds the same state however soon it comes.
 XMclear starve timeout VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; off before the next start, since the precharge has lowered timeout; L 0.5 for leakage while the pulse runs
-XCd delay VSS sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95 ; C_D 19.6 fF, which with the device load and the drawn wiring on delay gives 20 ns at tt
+XCd delay VSS sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 ; C_D 17.8 fF, which with the device load and the drawn wiring on delay gives 20 ns at tt
 
 * DELAY THRESHOLD
-XMthr_p timeout delay VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 um2 each holds the trip spread near 0.35% of the swing
-XMthr_n timeout delay VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 1 um2, same reason
+* The trip is set by XMthr_n against a weak load that conducts only while pulse_n is low.
+* An inverter here trips near VDD less the PMOS threshold, whose drift made the step fall
+* by 0.19%/K. The NMOS trip drifts the other way and offsets the drift of XMpw's channel
+* charge. At the end of the pulse the load turns off before busy falls, and timeout_b
+* rises again only after busy has fallen, so the latch cannot fire a second time.
+XMthr_p timeout pulse_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 1.9 uA at tt, weak so that the NMOS sets the trip
+XMthr_n timeout delay VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; W/L 0.1 puts the trip near 0.7 V on the 20 ns ramp, 1.7 um2 for a 0.5% share of the spread
 XMtb_p timeout_b timeout VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak, so the slow timeout node trips it early
 XMtb_n timeout_b timeout VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; strong, same reason
 

@@ -301,8 +301,8 @@ DEVICES = [
     ("XMsw", "nfet_01v8", 0.84, 0.15, 1, ("delay", "busy", "starve", "VSS")),
     ("XMpw", "nfet_01v8", 3, 4, 1, ("starve", "VPW", "VSS", "VSS")),
     ("XMclear", "nfet_01v8", 0.42, 0.5, 1, ("starve", "timeout", "VSS", "VSS")),
-    ("XMthr_p", "pfet_01v8", 2, 0.5, 2, ("timeout", "delay", "VDD", "VDD")),
-    ("XMthr_n", "nfet_01v8", 0.5, 2, 1, ("timeout", "delay", "VSS", "VSS")),
+    ("XMthr_p", "pfet_01v8", 0.42, 6, 1, ("timeout", "pulse_n", "VDD", "VDD")),
+    ("XMthr_n", "nfet_01v8", 0.42, 4, 1, ("timeout", "delay", "VSS", "VSS")),
     ("XMtb_p", "pfet_01v8", 0.42, 0.35, 1, ("timeout_b", "timeout", "VDD", "VDD")),
     ("XMtb_n", "nfet_01v8", 0.84, 0.15, 1, ("timeout_b", "timeout", "VSS", "VSS")),
     ("XMq_p", "pfet_01v8", 1.26, 0.35, 1, ("pulse_q", "pulse_n", "VDD", "VDD")),
@@ -313,7 +313,7 @@ DEVICES = [
     ("XMtg_p", "pfet_01v8", 1.26, 0.15, 1, ("pulse_n", "VSS", "pulse_n_pass", "VDD")),
     ("XMo_p", "pfet_01v8", 1.26, 0.35, 1, ("PULSE", "pulse_n_pass", "VDD", "VDD")),
     ("XMo_n", "nfet_01v8", 0.64, 0.15, 1, ("PULSE", "pulse_n_pass", "VSS", "VSS")),
-    ("XCd", "cap_mim_m3_1", 2.95, 2.95, 1, ("delay", "VSS")),
+    ("XCd", "cap_mim_m3_1", 2.8, 2.8, 1, ("delay", "VSS")),
     # sink
     ("Xdis", "nfet_01v8", 0.6, 20, 1, ("TAIL", "VDIS", "VSS", "VSS")),
     ("Xcas_store", "nfet_g5v0d10v5", 0.84, 3, 1, ("STORE", "GATE_STORE", "TAIL", "VSS")),
@@ -368,6 +368,7 @@ CELL_WIDTH = 22.0
 CELL_HEIGHT = 21.0
 N_ROW = 7.51       # one-shot n row, gates contacted above
 P_ROW = 11.0       # one-shot p row, gates contacted below
+THR_ROW = 12.75    # threshold load over the p row
 
 # strip name: devices in order, x, y of the lower-left diffusion corner, channel
 # along y, first net, gate contact sides, stretched regions. x may follow the
@@ -407,8 +408,7 @@ STRIPS = [
     ("rest_sh_p", ["XMsh_p", "XMrest"], 10.5, 2.9, False, "hit_b", {"XMrest": -1, "XMsh_p": -1}, {}),
     ("sh_n", ["XMsh_n"], 11.0, 0.9, False, "hit_b", {}, {}),
     # one-shot threshold, delay, latch and outputs; p over n, gate pairs lined up
-    ("thr_p", ["XMthr_p"], 8.9, P_ROW, False, "VDD", {"XMthr_p": -1}, {}),
-    ("pre", ["XMpre"], "+0.35", P_ROW, False, "delay", {"XMpre": -1}, {}),
+    ("pre", ["XMpre"], 11.12, P_ROW, False, "delay", {"XMpre": -1}, {}),
     ("tb_p", ["XMtb_p"], "+0.35", P_ROW, False, "VDD", {"XMtb_p": -1}, {}),
     ("latch_p", ["XMbusy_pa", "XMbusy_pb", "XMpn_pa", "XMpn_pb"], "+0.35", P_ROW, False, "VDD",
      {"XMbusy_pa": -1, "XMbusy_pb": -1, "XMpn_pa": -1, "XMpn_pb": -1}, {}),
@@ -416,6 +416,8 @@ STRIPS = [
      {1: 0.65}),
     ("o_p", ["XMo_p"], "+0.35", P_ROW, False, "PULSE", {"XMo_p": -1}, {}),
     ("tg_p", ["XMtg_p"], "+0.35", P_ROW, False, "pulse_n_pass", {"XMtg_p": 1}, {}),
+    # threshold load along the top of the p row, its gate joined to XMbusy_pb's in poly
+    ("thr_p", ["XMthr_p"], 12.6, THR_ROW, False, "timeout", {"XMthr_p": 0}, {}),
     ("thr_n", ["XMthr_n"], 7.85, 7.55, True, "VSS", {}, {}),
     ("clear", ["XMclear"], 9.79, N_ROW, False, "VSS", {}, {}),
     ("sw", ["XMsw"], ("XMsw", "pre", "XMpre"), N_ROW, False, "starve", {}, {}),
@@ -435,6 +437,7 @@ WELLS = [
     ("VDD", (8.07, 15.27, 10.31, 17.02)),
     ("VCAS", (3.97, 11.42, 7.44, 12.92)),
     ("VDD", (8.72, 10.82, 21.35, 13.03)),
+    ("VDD", (12.42, 12.57, 19.36, 13.35)),    # threshold load; kept 2 um clear of the reset device's well
     ("VDD", (10.2, 2.72, 12.9, 6.58)),
 ]
 
@@ -443,7 +446,8 @@ TAPS = [
     ("n", (21.2, 1.7, 21.49, 6.7), ("hvi",)),
     ("n", (8.4, 15.6, 9.98, 15.89), ("hvi",)),
     ("n", (4.3, 12.45, 7.11, 12.74), ()),
-    ("n", (8.9, 12.56, 20.2, 12.85), ()),
+    ("n", (8.9, 12.56, 12.3, 12.85), ()),
+    ("n", (19.5, 12.56, 20.2, 12.85), ()),
     ("n", (10.5, 5.9, 10.91, 6.31), ()),
     ("p", (3.63, 0.135, 18.4, 0.425), ()),
     ("p", (10.0, 6.95, 18.3, 7.24), ()),
@@ -592,7 +596,7 @@ def route(canvas, strips):
         via((x, 20.72), "li", "m1")
     for x in [10.3 + k for k in range(8)]:
         via((x, 7.095), "li", "m1")
-    for x in [9.3 + k for k in range(11)]:
+    for x in (9.3, 10.3, 11.3, 19.85):
         via((x, 12.705), "li", "m1")
     vss_column = 1.2
     wire("m2", (vss_column, 0.28), (vss_column, 20.72))
@@ -755,10 +759,23 @@ def route(canvas, strips):
         x, y = at(strip, "VSS", which)
         li_box(x - 0.085, 7.0, x + 0.085, y)
     via((at("o_n", "VSS")[0], 7.095), "li", "m1")
-    for strip, count in (("thr_p", 2), ("pre", 1), ("tb_p", 1), ("latch_p", 3), ("q_p", 1), ("o_p", 1)):
-        for which in range(count):
-            x, y = at(strip, "VDD", which)
-            li_box(x - 0.085, y, x + 0.085, 12.7)
+    # The threshold load lies where the tap was, so these sources reach the rail
+    # through their own vias or an li strip below the load.
+    for strip in ("pre", "o_p"):
+        x, y = at(strip, "VDD")
+        li_box(x - 0.085, y, x + 0.085, 12.7)
+    x, y = up("tb_p", "VDD")
+    wire("m1", (x, y), (x, 12.705))
+    vdd_strip = 12.45
+    for strip, which in (("latch_p", 0), ("latch_p", 1), ("latch_p", 2), ("q_p", 0)):
+        x, y = at(strip, "VDD", which)
+        li_box(x - 0.085, y, x + 0.085, vdd_strip + 0.085)
+    track(vdd_strip, at("latch_p", "VDD")[0], at("latch_p", "VDD", 2)[0])
+    for x in (at("latch_p", "VDD")[0], at("q_p", "VDD")[0]):
+        via((x, vdd_strip), "li", "m1")
+        canvas.box("m1", x - 0.145, vdd_strip, x + 0.145, 12.705)
+    x, y = at("thr_p", "VDD")
+    via((x, 12.8), "li", "m1")
     x, y = at("thr_n", "VSS")
     li_box(x - 0.085, 7.0, x + 0.085, y)
     via((x, 7.095), "li", "m1")
@@ -770,10 +787,6 @@ def route(canvas, strips):
     li_box(drop[0] - 0.085, L2, drop[0] + 0.085, L3)
     track(L3, drop[0], 11.27)
     via(drop, "li", "m4")
-    first, second = pad("thr_p", "XMthr_p"), pad("thr_p", "XMthr_p", 1)
-    li_box(drop[0] - 0.175, first[1] - 0.085, second[0] + 0.25, first[1] + 0.085)
-    via((drop[0], first[1]), "li", "m1")
-    wire("m1", drop, (drop[0], first[1]))
     px, py = at("pre", "delay")
     via((px, L3), "li", "m1")
     via((px, 11.2), "li", "m1", li_pad=False)
@@ -783,14 +796,20 @@ def route(canvas, strips):
     wire("m4", drop, (drop[0], 8.6), (CD_BOX[0] + TOP_PLATE_INSET + 0.3, 8.6), width=0.3)
 
     # timeout
-    x, y = at("thr_n", "timeout")
-    track(L4, x, timeout_x)
+    track(L4, 9.6, timeout_x)
     gate_tap(timeout_x, L4)
-    x, y = at("thr_p", "timeout")
+    x, y = at("thr_n", "timeout")
+    via((x, y), "li", "m1")
     via((9.6, L4), "li", "m1")
-    via((x, 11.3), "li", "m1", li_pad=False)
-    wire("m1", (9.6, L4), (9.6, 11.3))
-    wire("m1", (9.6, 11.3), (x, 11.3), width=0.29)
+    wire("m1", (x, y), (9.6, y), (9.6, L4))
+    # the load's drain meets XMtb_p's gate, extended above its strip to a contact
+    tb_x = strips["tb_p"].gate_centre("XMtb_p")
+    tb_top = strips["tb_p"].edge(strips["tb_p"].width)
+    canvas.box("poly", tb_x - 0.175, tb_top, tb_x + 0.175, 11.8)
+    gate_tap(tb_x, 11.8)
+    x, y = at("thr_p", "timeout")
+    li_box(x - 0.085, 11.715, x + 0.085, y)
+    li_box(x - 0.085, 11.715, tb_x, 11.885)
     gx, gy = pad("clear", "XMclear")
     via((gx, gy), "li", "m1")
     wire("m1", (gx, gy), (9.6, gy), (9.6, L4))
@@ -826,6 +845,9 @@ def route(canvas, strips):
     li_box(timeout_b_x - 0.085, n_pad - 0.05, timeout_b_x + 0.085, L1)
 
     # pulse_n
+    latch_top = strips["latch_p"].edge(strips["latch_p"].width)
+    leg_x = strips["latch_p"].gate_centre("XMbusy_pb")
+    canvas.box("poly", leg_x - 0.175, latch_top, leg_x + 0.175, THR_ROW)
     track(L3, pulse_n_x, at("tg_p", "pulse_n")[0])
     gate_tap(pulse_n_x, L3)
     gate_tap(pulse_n_x2, L3)
