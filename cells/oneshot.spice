@@ -38,7 +38,7 @@ XMpw starve VPW VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 
 * down to VSS over several ns through the device's own triode channel. XMclear takes it to
 * VSS while timeout is high, so the next event finds the same state however soon it comes.
 XMclear starve timeout VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; off before the next start, since the precharge has lowered timeout; L 0.5 for leakage while the pulse runs
-XCd delay VSS sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 ; C_D 17.8 fF, which with the device load and the drawn wiring on delay gives 20 ns at tt
+XCd delay VSS sky130_fd_pr__cap_mim_m3_1 w=2.82 l=2.82 ; C_D 18.0 fF, which with the device load and the drawn wiring on delay gives 20 ns at tt
 
 * DELAY THRESHOLD
 * The trip is set by XMthr_n against a weak load that conducts only while pulse_n is low.

@@ -313,7 +313,7 @@ DEVICES = [
     ("XMtg_p", "pfet_01v8", 1.26, 0.15, 1, ("pulse_n", "VSS", "pulse_n_pass", "VDD")),
     ("XMo_p", "pfet_01v8", 1.26, 0.35, 1, ("PULSE", "pulse_n_pass", "VDD", "VDD")),
     ("XMo_n", "nfet_01v8", 0.64, 0.15, 1, ("PULSE", "pulse_n_pass", "VSS", "VSS")),
-    ("XCd", "cap_mim_m3_1", 2.8, 2.8, 1, ("delay", "VSS")),
+    ("XCd", "cap_mim_m3_1", 2.82, 2.82, 1, ("delay", "VSS")),
     # sink
     ("Xdis", "nfet_01v8", 0.6, 20, 1, ("TAIL", "VDIS", "VSS", "VSS")),
     ("Xcas_store", "nfet_g5v0d10v5", 0.84, 3, 1, ("STORE", "GATE_STORE", "TAIL", "VSS")),
@@ -796,12 +796,16 @@ def route(canvas, strips):
     wire("m4", drop, (drop[0], 8.6), (CD_BOX[0] + TOP_PLATE_INSET + 0.3, 8.6), width=0.3)
 
     # timeout
-    track(L4, 9.6, timeout_x)
-    gate_tap(timeout_x, L4)
+    # It runs on the bottom track, three tracks from hit_b. Near the trip the node
+    # is held only by the two long devices, and hit_b rising beside it at the end
+    # of a long injected event moved the trip.
+    track(L1, 9.45, timeout_x)
+    gate_tap(timeout_x, L1)
+    canvas.box("poly", timeout_x - 0.165, n_pad - 0.1, timeout_x + 0.165, L1)
     x, y = at("thr_n", "timeout")
     via((x, y), "li", "m1")
-    via((9.6, L4), "li", "m1")
-    wire("m1", (x, y), (9.6, y), (9.6, L4))
+    via((9.45, L1), "li", "m1")
+    wire("m1", (x, y), (9.45, y), (9.45, L1))
     # the load's drain meets XMtb_p's gate, extended above its strip to a contact
     tb_x = strips["tb_p"].gate_centre("XMtb_p")
     tb_top = strips["tb_p"].edge(strips["tb_p"].width)
@@ -811,8 +815,7 @@ def route(canvas, strips):
     li_box(x - 0.085, 11.715, x + 0.085, y)
     li_box(x - 0.085, 11.715, tb_x, 11.885)
     gx, gy = pad("clear", "XMclear")
-    via((gx, gy), "li", "m1")
-    wire("m1", (gx, gy), (9.6, gy), (9.6, L4))
+    li_box(gx - 0.085, gy, gx + 0.085, L1)
 
     # busy
     track(L2, busy_x, busy_x2)
@@ -839,9 +842,9 @@ def route(canvas, strips):
     x2, y2 = up("tb_p", "timeout_b")
     column = snap((x1 + x2) / 2)
     wire("m1", (x1, y1), (column, y1), (column, y2), (x2, y2))
-    via((column + 0.15, L1), "li", "m1")
-    wire("m1", (column, L1), (column + 0.15, L1))
-    track(L1, column + 0.15, timeout_b_x)
+    via((column + 0.315, L1), "li", "m1")
+    canvas.box("m1", column - 0.07, L1 - 0.145, column + 0.315, L1 + 0.145)
+    track(L1, column + 0.315, timeout_b_x)
     li_box(timeout_b_x - 0.085, n_pad - 0.05, timeout_b_x + 0.085, L1)
 
     # pulse_n
