@@ -27,9 +27,21 @@ running up the cell.
 - Top middle: the source follower and the seven 5 um fingers of the select
   switch.
 - Middle: the cascode gate drivers in their n-well on VCAS, then the one-shot's
-  threshold, delay, latch and output stages as a p row over an n row, with
-  every p and n gate pair lined up across one channel. XMclear sits at the
-  left end of the n row beside the delay switch, sharing its starve node in li.
+  delay, latch and output stages as a p row over an n row, with every p and n
+  gate pair lined up across one channel. XMclear sits at the left end of the n
+  row beside the delay switch, sharing its starve node in li.
+- Delay threshold: XMthr_n (W 0.42, L 4) stands with its channel along y in
+  the gap between the VCAS well and the one-shot's well. Its load XMthr_p
+  (W 0.42, L 6) lies along the top of the p row, where the well tap ran
+  before. The load's gate is joined in poly to XMbusy_pb's gate, which is
+  also on pulse_n, and its drain reaches timeout through a contact on
+  XMtb_p's gate above that device. timeout runs on the channel's bottom li
+  track, three tracks from hit_b (see the note on timeout coupling to hit_b).
+  The tap is kept at either end of the load,
+  and the p row's sources under the load reach the VDD rail through their own
+  vias or an li strip between the row and the load. The well rises over the
+  load only from x 12.42 um, which keeps it 2 um from the reset device's
+  thick-oxide well.
 - Bottom: the VPW device with its dummies, the detector, sharpener and
   restorer in their own n-well, and the thick-oxide frontend (injection
   device, clamp, detector NMOS and the quench PMOS in its n-well on VQ).
