@@ -36,17 +36,17 @@ running up the cell.
   before. The load's gate is joined in poly to XMbusy_pb's gate, which is
   also on pulse_n, and its drain reaches timeout through a contact on
   XMtb_p's gate above that device. timeout runs on the channel's bottom li
-  track, three tracks from hit_b (see the note on timeout coupling to hit_b).
-  The tap is kept at either end of the load,
-  and the p row's sources under the load reach the VDD rail through their own
-  vias or an li strip between the row and the load. The well rises over the
-  load only from x 12.42 um, which keeps it 2 um from the reset device's
-  thick-oxide well.
+  track, three tracks from hit_b (see Trip moved by hit_b on the extracted
+  pixel). The tap is kept at either end of the load, and the p row's sources
+  under the load reach the VDD rail through their own vias or an li strip
+  between the row and the load. The well rises over the load only from
+  x 12.42 um, which keeps it 2 um from the reset device's thick-oxide well.
 - Bottom: the VPW device with its dummies, the detector, sharpener and
   restorer in their own n-well, and the thick-oxide frontend (injection
   device, clamp, detector NMOS and the quench PMOS in its n-well on VQ).
 - C_S covers the top right quarter over the follower and part of the
-  one-shot, and C_D sits 1.5 um below it over the one-shot's latch.
+  one-shot, and C_D (2.82 um square) sits 1.5 um below it over the one-shot's
+  latch.
 
 Two thick-oxide areas hold the 5 V devices. The thick-oxide n-wells (VQ and
 the reset device's VDD well) stand at least 2 um from every other well, as
