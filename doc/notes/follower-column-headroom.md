@@ -55,6 +55,39 @@ The step spread over 30 samples at tt is 3.25% (limit 4%). Every other row holds
 
 Because the step now follows VDD in part, the largest steps are at high supply, where COL starts higher. At the crossing of slow and cold with 1.98 V the margin is recorded with the other crossings of the ranges.
 
+## Attempt 3 drawn
+
+The NMOS-trip threshold is now drawn, with the sizes found again for the 20 ns pulse: XMthr_p W 0.42 um L 6 um with its gate on pulse_n, and XMthr_n W 0.42 um L 4 um (see Step drift with temperature, In the drawn pixel). The load lies along the top of the one-shot's p row (see Pixel layout, Floorplan). C_D was tuned on the extracted pixel to 2.82 um square for a 4.00 mV step at tt (2.8 um gave 4.02 mV, 3.0 um 4.27 mV and 3.35 um 4.75 mV). timeout was moved away from hit_b after the first drawing missed inject_match at ss_cold (see Trip moved by hit_b on the extracted pixel). Every figure below is from the extracted pixel, one bench at one corner a run, except re-arm, which runs on the schematics, and read noise, which simulates the follower and column load alone.
+
+    signoff sim signoff/noatally.toml BENCH --corner CORNER --samples 0
+    signoff sim signoff/noatally.toml packet --corner tt --samples 30
+    signoff run signoff/pixel.toml
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| COL above 0.35 V (mV) | 50 at ss_cold | 296.4 | 78.5 | 490.4 |
+| INL | 2% | 0.80% | 0.69% | 0.90% |
+| Counted, first 20 counted | 128, 20 | 128, 20 | 128, 20 | 128, 20 |
+| Storage-node step, packet bench (mV) | 3.8 to 4.2 at tt | 4.00 | 3.98 | 4.26 |
+| Step near full scale against near reset | 1% | 0.24% | 0.26% | 0.31% |
+| Injected against photon step | 3% | 2.17% | 2.53% | 2.38% |
+| Re-arm, schematic (ns) | 50 | 18.1 | 20.4 | 17.0 |
+| Packet charge at zero pulse width | 10% | 2.04% | 3.41% | 0.26% |
+| Step 3 ns or more after re-arm, against 100 ns after | 3% | 1.57% | 1.83% | 0.42% |
+| Step 12 ns or more after re-arm, against 100 ns after | 1% | 0.18% | 0.11% | 0.19% |
+| Step 160 ns against 100 ns after the last event | 1% | 0.07% | 0.04% | 0.05% |
+| Wake (ns) | 1000 | 657 | 597 | 583 |
+| First step after PD release | 3% | 0.03% | 0.00% | 0.05% |
+| Average supply (uA) | 1.2 at tt | 0.978 | | 1.093 |
+| Power-down current (nA) | 50 at ff_hot | 39.8 | | 42.3 |
+| Mean step while PD is high (mV) | 3.2 to 4.8 | 3.94 | | 4.19 |
+| Droop over 100 us (mV) | 4 at ff_hot | | | HOLD |
+| Read noise (mV) | 0.5 | 0.24 | 0.22 | 0.26 |
+| Model against transistors after 128 counts (mV) | 5 at tt | 0.11 | | |
+| Far pixel of a bright column against a dark one | 1% | 0.13% | 0.08% | 0.37% |
+
+The step spread over 30 samples at tt is 2.75% (limit 4%, stretch goal 2%). The column margin at ss_cold rose from 27.2 mV with the inverter threshold to 78.5 mV, because the step at ss_cold is now 3.98 mV against 4.44 mV before. The threshold's load draws about 45 nA more from the supply at tt (0.978 uA against 0.933 uA in the last clean-clone run), and the step 3 ns after re-arm moved from under 0.8% to 1.6% to 1.8% at tt and ss_cold, both within their limits.
+
 ## Where the row stands
 
-Attempt 3 met the row on the schematic (113.1 mV at ss_cold), but its threshold stage is not drawn, and the schematic follows the drawing (see Step drift with temperature, Not in the drawn pixel). Independently of the three attempts, the sink moved to 40 nA with a 20 ns pulse (see Standby switch and the array's release charge), which shortened the step at ss_cold. On the extracted pixel with the inverter threshold the margin is 31.0 mV at ss_cold (INL 0.67%, all 128 and the first 20 counted), from `signoff sim signoff/noatally.toml count --corner ss_cold --samples 0`. The row stays pending. It is not out of reach, since attempt 3 is the fix once drawn.
+Drawn, attempt 3 meets the row on the extracted pixel at every sign-off corner (78.5 mV at ss_cold, INL 0.69%, all 128 and the first 20 counted). The crossings of the supply, temperature and passive ranges were not run again with the drawn threshold. Because the step now follows VDD in part, the slow and cold crossing at 1.98 V is the one to watch.

@@ -42,6 +42,8 @@ The load size sets the balance. A stronger load raises the trip and brings back 
 
 The price is a partial tracking of VDD, about 1.0% of step for each 1% of supply. At the three corners the two drifts oppose each other, but at the crossings of the ranges (slow and cold at 1.98 V, fast and hot at 1.62 V) they add, and the crossings record those cases. The threshold draws about 30 fC from VDD at each event, which the supply row shows as 0.937 uA at tt against 0.908 uA before. The step spread over 30 samples at tt is 3.25%, as before.
 
-## Not in the drawn pixel
+## In the drawn pixel
 
-The pixel was drawn with the inverter threshold, and this change came too late for the drawing. The schematic has gone back to the inverter (XMthr_p W 2 L 0.5, XMthr_n W 0.5 L 2) so that LVS matches, and C_D is the drawn 2.95 um square. The NMOS-trip threshold waits for the next drawing of the one-shot's p row, where its L 3 um load does not fit beside the delay precharge as the row is now placed.
+The pixel was first drawn with the inverter threshold, and the schematic followed it until the NMOS-trip threshold could be drawn. It is now drawn with the sizes found again for the 20 ns pulse on the schematic: XMthr_p W 0.42 um L 6 um with its gate on pulse_n (about 1.9 uA at tt), and XMthr_n W 0.42 um L 4 um (W/L 0.1, a trip near 0.7 V on the ramp). We kept L 6 um rather than the first sizing's L 3 um, because the longer load is the one that met every corner and crossing on the schematic with today's pulse, and L 3 um would have needed XMthr_n sized and checked again. Neither length fits beside the delay precharge in the p row, but the top of the p row, where the well tap ran, has room for the 6.6 um strip, so the layout gave no reason to shorten the load (see Pixel layout, Floorplan). C_D is 2.82 um square, which gives 4.00 mV at tt on the extracted pixel.
+
+TEMPERATURE_TABLE
