@@ -81,7 +81,7 @@ The NMOS-trip threshold is now drawn, with the sizes found again for the 20 ns p
 | Average supply (uA) | 1.2 at tt | 0.978 | | 1.093 |
 | Power-down current (nA) | 50 at ff_hot | 39.8 | | 42.3 |
 | Mean step while PD is high (mV) | 3.2 to 4.8 | 3.94 | | 4.19 |
-| Droop over 100 us (mV) | 4 at ff_hot | | | HOLD |
+| Droop over 100 us (mV) | 4 at ff_hot | | | 3.49 |
 | Read noise (mV) | 0.5 | 0.24 | 0.22 | 0.26 |
 | Model against transistors after 128 counts (mV) | 5 at tt | 0.11 | | |
 | Far pixel of a bright column against a dark one | 1% | 0.13% | 0.08% | 0.37% |
@@ -90,4 +90,7 @@ The step spread over 30 samples at tt is 2.75% (limit 4%, stretch goal 2%). The 
 
 ## Where the row stands
 
-Drawn, attempt 3 meets the row on the extracted pixel at every sign-off corner (78.5 mV at ss_cold, INL 0.69%, all 128 and the first 20 counted). The crossings of the supply, temperature and passive ranges were not run again with the drawn threshold. Because the step now follows VDD in part, the slow and cold crossing at 1.98 V is the one to watch.
+Drawn, attempt 3 meets the row on the extracted pixel at every sign-off corner (78.5 mV at ss_cold, INL 0.69%, all 128 and the first 20 counted). Two crossings of the ranges were run again with the drawn threshold. Slow and cold at 1.98 V leaves 394.2 mV, because COL starts higher with the supply. Slow and cold with low passives still misses the row at 19.9 mV (INL 0.64%, all 128 and the first 20 counted), against -3.0 mV in the crossings' run 2, so that crossing stays open.
+
+    signoff sim sweeps/crossings.toml count --corner ss_cold_vdd_high --samples 0
+    signoff sim sweeps/crossings.toml count --corner ss_cold_passives_low --samples 0

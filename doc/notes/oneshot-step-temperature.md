@@ -46,4 +46,22 @@ The price is a partial tracking of VDD, about 1.0% of step for each 1% of supply
 
 The pixel was first drawn with the inverter threshold, and the schematic followed it until the NMOS-trip threshold could be drawn. It is now drawn with the sizes found again for the 20 ns pulse on the schematic: XMthr_p W 0.42 um L 6 um with its gate on pulse_n (about 1.9 uA at tt), and XMthr_n W 0.42 um L 4 um (W/L 0.1, a trip near 0.7 V on the ramp). We kept L 6 um rather than the first sizing's L 3 um, because the longer load is the one that met every corner and crossing on the schematic with today's pulse, and L 3 um would have needed XMthr_n sized and checked again. Neither length fits beside the delay precharge in the p row, but the top of the p row, where the well tap ran, has room for the 6.6 um strip, so the layout gave no reason to shorten the load (see Pixel layout, Floorplan). C_D is 2.82 um square, which gives 4.00 mV at tt on the extracted pixel.
 
-TEMPERATURE_TABLE
+On the extracted pixel the step at tt moves by 4.6% from -40 C to 105 C (about -0.03%/K, against -0.19%/K with the inverter) and by 5.7% from 1.62 V to 1.98 V:
+
+| Step on the extracted pixel (mV) | Inverter | NMOS trip |
+|---|---|---|
+| tt, -40 C | | 4.05 |
+| tt, 27 C | 3.97 | 4.00 |
+| tt, 105 C | | 3.87 |
+| tt, VDD = VQ = 1.62 V | | 3.95 |
+| tt, VDD = VQ = 1.98 V | | 4.18 |
+| ss_cold | 4.44 | 3.98 |
+| ff_hot | 3.66 | 4.26 |
+
+    signoff sim signoff/noatally.toml packet --corner tt --samples 0 --at temp=-40
+    signoff sim signoff/noatally.toml packet --corner tt --samples 0 --at temp=105
+    signoff sim signoff/noatally.toml packet --corner tt --samples 0 --at vdd=1.62 --at vq=1.62
+    signoff sim signoff/noatally.toml packet --corner tt --samples 0 --at vdd=1.98 --at vq=1.98
+    signoff sim signoff/noatally.toml packet --corner C --samples 0
+
+The inverter column is the last clean-clone run of the drawn pixel, where only the three corners were run. The drawn threshold made the trip sensitive to coupling from hit_b, which is recorded in Trip moved by hit_b on the extracted pixel.
