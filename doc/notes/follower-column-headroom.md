@@ -90,7 +90,7 @@ The step spread over 30 samples at tt is 2.75% (limit 4%, stretch goal 2%). The 
 
 ## Where the row stands
 
-Drawn, attempt 3 meets the row on the extracted pixel at every sign-off corner (78.5 mV at ss_cold, INL 0.69%, all 128 and the first 20 counted). Two crossings of the ranges were run again with the drawn threshold. Slow and cold at 1.98 V leaves 394.2 mV, because COL starts higher with the supply. Slow and cold with low passives still misses the row at 19.9 mV (INL 0.64%, all 128 and the first 20 counted), against -3.0 mV in the crossings' run 2, so that crossing stays open.
+Drawn, attempt 3 meets the row on the extracted pixel at every sign-off corner (78.5 mV at ss_cold, INL 0.69%, all 128 and the first 20 counted). Two crossings of the ranges were run again with the drawn threshold. Slow and cold at 1.98 V leaves 394.2 mV, because COL starts higher with the supply. Slow and cold with low passives still misses the row at 19.9 mV (INL 0.64%, all 128 and the first 20 counted), against -4.9 mV in the crossings' run 3, so that crossing stays open.
 
     signoff sim sweeps/crossings.toml count --corner ss_cold_vdd_high --samples 0
     signoff sim sweeps/crossings.toml count --corner ss_cold_passives_low --samples 0
