@@ -86,7 +86,7 @@ The NMOS-trip threshold is now drawn, with the sizes found again for the 20 ns p
 | Model against transistors after 128 counts (mV) | 5 at tt | 0.11 | | |
 | Far pixel of a bright column against a dark one | 1% | 0.13% | 0.08% | 0.37% |
 
-The step spread over 30 samples at tt is 2.75% (limit 4%, stretch goal 2%). The column margin at ss_cold rose from 27.2 mV with the inverter threshold to 78.5 mV, because the step at ss_cold is now 3.98 mV against 4.44 mV before. The threshold's load draws about 45 nA more from the supply at tt (0.978 uA against 0.933 uA in the last clean-clone run), and the step 3 ns after re-arm moved from under 0.8% to 1.6% to 1.8% at tt and ss_cold, both within their limits.
+The step spread over 30 samples at tt is 2.75% (limit 4%, stretch goal 2%). The column margin at ss_cold rose from 27.2 mV with the inverter threshold to 78.5 mV, because the step at ss_cold is now 3.98 mV against 4.44 mV before. The threshold's load draws about 45 nA more from the supply at tt (0.978 uA against 0.933 uA in the last clean-clone run), and the step 3 ns after re-arm moved from 0.72% and 0.49% to 1.57% and 1.83% at tt and ss_cold, within its 3% limit. The injected step is now 2.2% to 2.5% below the photon step, against 0.55% at ss_cold with the inverter.
 
 ## Where the row stands
 

@@ -8,8 +8,8 @@ With the NMOS-trip delay threshold first drawn, the inject bench at ss_cold gave
 
 ## Cause
 
-An injected pulse holds SPAD low for 9.5 ns, and at ss_cold hit stays high until about 18.5 ns after the event, against 6.3 ns for an avalanche. hit_b then rises while the delay node is near the trip. The extraction (`signoff extract signoff/pixel.toml pixel`) put 0.46 fF between hit_b and timeout, mostly where timeout ran on the channel's fourth li track beside hit_b on the fifth. Near the trip, timeout is held only by XMthr_n (L 4) and its L 6 load, both in saturation, so the kick stays on the node. In the deck run again with the one-shot's nodes saved, timeout was 76 mV higher 20 ns after an injected event than after an avalanche, the trip came at 0.585 V on the delay node instead of 0.540 V, and the pulse was 22.09 ns long instead of 23.07 ns. The inverter threshold had the same coupling (0.47 fF), but its output was not a high-impedance node at that moment.
+An injected pulse holds SPAD low for 9.5 ns, and at ss_cold hit stays high until about 18.5 ns after the event, against 6.3 ns for an avalanche. hit_b then rises while the delay node is near the trip. The extraction (`signoff extract signoff/pixel.toml pixel`) put 0.46 fF between hit_b and timeout, where timeout ran on the channel's fourth li track beside hit_b on the fifth. Near the trip, timeout is held only by XMthr_n (L 4) and its L 6 load, both in saturation, so the kick stays on the node. In the deck run again with the one-shot's nodes saved, timeout was 76 mV higher 20 ns after an injected event than after an avalanche, the trip came at 0.585 V on the delay node instead of 0.540 V, and the pulse was 22.09 ns long instead of 23.07 ns. The inverter threshold had the same coupling (0.47 fF) and did not show the effect.
 
 ## Fix
 
-timeout now runs on the channel's bottom track, three tracks from hit_b, and XMclear's gate joins it in li rather than through a metal 1 run beside hit_b's metal 2 rise. The track's timeout_b via moved 0.165 um to the right to make room for the gate contact. The extracted coupling fell to 0.16 fF, and inject_match at ss_cold is 2.55% with C_D at 2.8 um. The figures with the final C_D are in Column headroom at ss_cold, Attempt 3 drawn.
+timeout now runs on the channel's bottom track, three tracks from hit_b, and XMclear's gate joins it in li rather than through a metal 1 run beside hit_b's metal 2 rise. The track's timeout_b via moved 0.165 um to the right to make room for the gate contact. The extracted coupling fell to 0.16 fF, which still leaves the injected step 2.5% below the photon step at ss_cold, with inject_match at 2.55% there with C_D at 2.8 um. The figures with the final C_D are in Column headroom at ss_cold, Attempt 3 drawn.
