@@ -12,4 +12,4 @@ An injected pulse holds SPAD low for 9.5 ns, and at ss_cold hit stays high until
 
 ## Fix
 
-timeout now runs on the channel's bottom track, three tracks from hit_b, and XMclear's gate joins it in li rather than through a metal 1 run beside hit_b's metal 2 rise. The track's timeout_b via moved 0.165 um to the right to make room for the gate contact. The extracted coupling fell to 0.16 fF, which still leaves the injected step 2.5% below the photon step at ss_cold, with inject_match at 2.55% there with C_D at 2.8 um. The figures with the final C_D are in Column headroom at ss_cold, Attempt 3 drawn.
+timeout now runs on the channel's bottom track, three tracks from hit_b, and XMclear's gate joins it in li rather than through a metal 1 run beside hit_b's metal 2 rise. The track's timeout_b via moved 0.165 um to the right to make room for the gate contact. The extracted coupling fell to 0.16 fF. With C_D at 2.8 um, inject_match at ss_cold was then 2.55%, within the row but well above the inverter threshold's 0.55%. The figures with the final C_D are in Column headroom at ss_cold, Attempt 3 drawn.
