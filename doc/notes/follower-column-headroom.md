@@ -59,7 +59,7 @@ Because the step now follows VDD in part, the largest steps are at high supply, 
 
 The NMOS-trip threshold is now drawn, with the sizes found again for the 20 ns pulse: XMthr_p W 0.42 um L 6 um with its gate on pulse_n, and XMthr_n W 0.42 um L 4 um (see Step drift with temperature, In the drawn pixel). The load lies along the top of the one-shot's p row (see Pixel layout, Floorplan). C_D was tuned on the extracted pixel to 2.82 um square for a 4.00 mV step at tt. On the first drawing 3.35 um, the schematic's size, gave 4.75 mV, 3.0 um gave 4.27 mV and 2.8 um 4.02 mV, and after timeout was moved 2.8 um gave 3.97 mV. timeout was moved away from hit_b after the first drawing missed inject_match at ss_cold (see Trip moved by hit_b on the extracted pixel). Every figure below is from the extracted pixel, one bench at one corner a run, except re-arm, which runs on the schematics, and read noise, which simulates the follower and column load alone.
 
-    signoff sim signoff/noatally.toml BENCH --corner CORNER --samples 0
+    signoff sim signoff/noatally.toml BENCH --corner CORNER --samples 0   (each bench at each corner in the table)
     signoff sim signoff/noatally.toml packet --corner tt --samples 30
     signoff run signoff/pixel.toml
 

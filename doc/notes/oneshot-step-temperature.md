@@ -62,6 +62,8 @@ On the extracted pixel the step at tt moves by 4.6% from -40 C to 105 C (about -
     signoff sim signoff/noatally.toml packet --corner tt --samples 0 --at temp=105
     signoff sim signoff/noatally.toml packet --corner tt --samples 0 --at vdd=1.62 --at vq=1.62
     signoff sim signoff/noatally.toml packet --corner tt --samples 0 --at vdd=1.98 --at vq=1.98
-    signoff sim signoff/noatally.toml packet --corner C --samples 0
+    signoff sim signoff/noatally.toml packet --corner tt --samples 0
+    signoff sim signoff/noatally.toml packet --corner ss_cold --samples 0
+    signoff sim signoff/noatally.toml packet --corner ff_hot --samples 0
 
 The inverter column is the last clean-clone run of the drawn pixel, where only the three corners were run. The drawn threshold made the trip sensitive to coupling from hit_b, which is recorded in Trip moved by hit_b on the extracted pixel.
