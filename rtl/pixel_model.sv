@@ -5,20 +5,20 @@ module pixel_model #(
     // STORAGE NODE
     // Defaults are the typical corner's fit on the extracted pixel.
     parameter real RESET_V = 1.8047,        // STORE just after RST_N is released
-    parameter real STEP_MV = 3.981,         // step near the reset level
-    parameter real STEP_CHANGE = -0.00927,  // relative change of the step at full scale
-    parameter real FULL_SCALE_MV = 517.0,   // drop below RESET_V where STEP_CHANGE applies
-    parameter real STEP_DELAY_NS = 21.7,    // from the event edge to the step at STORE
+    parameter real STEP_MV = 4.007,         // step near the reset level
+    parameter real STEP_CHANGE = -0.00425,  // relative change of the step at full scale
+    parameter real FULL_SCALE_MV = 520.5,   // drop below RESET_V where STEP_CHANGE applies
+    parameter real STEP_DELAY_NS = 22.1,    // from the event edge to the step at STORE
     parameter real STORE_MIN_V = 0.5,       // TAIL at ss_cold plus a margin, where the sink stops
     parameter real STORE_FF = 200.0,
     parameter real LEAK_RESET_FA = 1749.0,  // current out of STORE at the reset level
-    parameter real LEAK_FULL_FA = 749.0,    // and at full scale
+    parameter real LEAK_FULL_FA = 742.0,    // and at full scale
 
     // FOLLOWER AND COLUMN
-    parameter real SF_OFFSET_V = 0.5227,
-    parameter real SF_GAIN = 0.8533,        // slope at the reset level
-    parameter real SF_CURVE = -0.0976,      // per volt, bow below RESET_V
-    parameter real SF_CUBIC = 0.1040,       // per volt squared
+    parameter real SF_OFFSET_V = 0.5194,
+    parameter real SF_GAIN = 0.8509,        // slope at the reset level
+    parameter real SF_CURVE = -0.1056,      // per volt, bow below RESET_V
+    parameter real SF_CUBIC = 0.1119,       // per volt squared
     parameter real COL_TAU_NS = 67.6,       // column settling
     parameter real COL_FLOOR_V = 0.35,      // column source compliance
     parameter real TICK_NS = 1.0
