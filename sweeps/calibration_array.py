@@ -19,7 +19,7 @@ BENCH = ROOT / "benches" / "calibration_array.sv"
 GENERATOR = ROOT / "rtl" / "burst.sv"
 
 # Step spread of the extracted pixel, sigma over mean of 30 mismatch samples at tt
-STEP_SIGMA_PCT = 3.52
+STEP_SIGMA_PCT = 2.75
 SEED = 1
 
 PROBE = """module probe;

@@ -54,60 +54,80 @@ capacitor rather than on the absolute current or the mobility.
 
 The pixel is drawn (doc/layout.md), 22.0 um by 21.0 um (465 um2 in the LVS
 report), with DRC clean in the kit's KLayout deck and in Magic's full rules
-and LVS matching, from `signoff run signoff/pixel.toml` (SIGNOFF PASS).
+and LVS matching. doc/datasheet.md has the characteristics with their plots.
 
 Every figure below comes from the sign-off runs that `.ci/run` made on a clean
-clone of revision 31ed2e4 (`signoff run signoff/noatally.toml`, verdict
-SIGNOFF OPEN, and `signoff run signoff/pixel.toml`). Every bench that
-instantiates the pixel simulates its extracted netlist, so those figures are
-extracted (marked x). The rearm bench instantiates the front end, one-shot,
-sink and storage on their own and runs on their schematics (marked s), and the
-read-noise estimate simulates the follower and column load alone (s). signoff
-labels the netlist of every row of the models configuration "schematic", but
-the inl figures there equal those of the pixel configuration, which names the
-layout. Nothing here comes from the model, which is not built yet.
+clone of revision ed186a9 with an empty HOME: `signoff run
+signoff/noatally.toml` and `signoff run signoff/pixel.toml`, both SIGNOFF
+PASS. Every bench that instantiates the pixel simulates its extracted netlist,
+so those figures are extracted (marked x). The rearm bench instantiates the
+front end, one-shot, sink and storage on their own and runs on their
+schematics (s), and the read-noise estimate simulates the follower and column
+load alone (s). The model row compares the model (m), fitted at each corner to
+runs of the extracted pixel, with an extracted 128-event count. signoff labels
+the netlist of every row of the models configuration "schematic", but the inl
+figures there equal those of the pixel configuration, which names the layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| INL over 0 to 128 counts | 2% of full scale | 0.80% | 0.67% | 0.96% | x | met |
+| INL over 0 to 128 counts | 2% of full scale | 0.80% | 0.69% | 0.90% | x | met |
 | Counted (0.5 to 1.5 median steps) | 128 of 128 | 128 | 128 | 128 | x | met |
-| Step at the storage node | 3.8 to 4.2 mV at tt | 3.97 mV | | | x | met |
-| Step spread, sigma/mean, 30 samples | 4% (stretch 2%) | 3.52% | | | x | met, stretch missed |
-| Injected against photon step | 3% | 2.31% | 452.7% | 2.74% | x | missed at ss_cold, pending |
-| Re-arm | 50 ns | 18.5 ns | 25.7 ns | 14.9 ns | s | met |
-| Droop over 100 us, worst of reset and full scale | 4 mV at ff_hot | | | 3.27 mV | x | met |
+| Step at the storage node | 3.8 to 4.2 mV at tt | 4.00 mV | | | x | met |
+| Step spread, sigma/mean, 30 samples | 4% (stretch 2%) | 2.75% | | | x | met, stretch missed |
+| Injected against photon step | 3% | 2.17% | 2.53% | 2.38% | x | met |
+| Re-arm | 50 ns | 18.1 ns | 20.4 ns | 17.0 ns | s | met |
+| Droop over 100 us, worst of reset and full scale | 4 mV at ff_hot | | | 3.49 mV | x | met |
 | Wake, COL within 2 mV after PD release | 1 us | 657 ns | 597 ns | 583 ns | x | met |
-| Average supply, 1 Mcount/s, 10% readout | 1.2 uA at tt | 0.933 uA | | | x | met |
-| Power-down current | 50 nA at ff_hot | | | 41.8 nA | x | met |
+| Average supply, 1 Mcount/s, 10% readout | 1.2 uA at tt | 0.978 uA | | | x | met |
+| Power-down current | 50 nA at ff_hot | | | 42.3 nA | x | met |
+| Model against transistors, settled COL after 128 counts | 5 mV | 0.11 mV | 0.07 mV | 0.10 mV | m, x | met |
 | Read noise, estimate from .noise and kT/C, two samples | 0.5 mV (stretch) | 0.24 mV | 0.22 mV | 0.26 mV | s | met |
-| Model against transistors after 128 counts | 5 mV | | | | | not built |
-| Burst generator bench, reset test, flow | 0 failures, slack 0 | | | | | not built |
+
+The burst generator (rtl/burst.sv) runs in Icarus and through the stock
+OpenROAD flow, at one corner as its rows set:
+
+| Row | Limit | Figure | From |
+|---|---|---|---|
+| Testbench failures around the model | 0 | 0 | RTL and model in Icarus |
+| Unknown outputs after reset | 0 | 0 | RTL in Icarus |
+| Setup slack at 100 MHz, 5% derate | 0 ns or more | 3.05 ns (ss, -40 C, 1.60 V) | routed, extracted parasitics |
+| Hold slack, 5% derate | 0 ns or more | 0.17 ns (ff, -40 C, 1.95 V) | routed, extracted parasitics |
+| Detailed-routing violations | 0 | 0 | routed |
 
 The project's own rows, from the design review:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Packet charge at zero pulse width | 10% of the packet | 1.65% | 2.90% | 1.11% | met |
-| Step near full scale against near reset | 1% | 0.19% | 0.34% | 0.35% | met |
-| Step 160 ns against 100 ns after the last event | 1% at ff_hot | | | 0.03% | met |
-| Step 3 ns or more after re-arm, against 100 ns after | 3% | 0.72% | 0.49% | 0.50% | met |
-| Step 12 ns or more after re-arm, against 100 ns after | 1% | 0.18% | 0.16% | 0.31% | met |
+| Packet charge at zero pulse width | 10% of the packet | 2.04% | 3.41% | 0.26% | met |
+| Step near full scale against near reset | 1% | 0.24% | 0.26% | 0.31% | met |
+| Step 160 ns against 100 ns after the last event | 1% at ff_hot | | | 0.05% | met |
+| Step 3 ns or more after re-arm, against 100 ns after | 3% | 1.57% | 1.83% | 0.42% | met |
+| Step 12 ns or more after re-arm, against 100 ns after | 1% | 0.18% | 0.11% | 0.19% | met |
 | One pulse per avalanche | 1 | 1 | 1 | 1 | met |
-| Step window | 2.8 to 5.6 mV | 3.97 mV | 4.44 mV | 3.66 mV | met |
-| Far pixel of a bright column against a dark one | 1% | 0.55% | 0.55% | 1.96% | missed at ff_hot, pending |
-| COL above the column source's 0.35 V compliance | 50 mV | 301 mV | 31.0 mV | 564 mV | missed at ss_cold, pending |
+| Step window | 2.8 to 5.6 mV | 4.00 mV | 3.98 mV | 4.26 mV | met |
+| Far pixel of a bright column against a dark one | 1% | 0.13% | 0.08% | 0.37% | met |
+| COL above the column source's 0.35 V compliance | 50 mV | 296 mV | 78.5 mV | 490 mV | met |
 | First 20 counts after reset counted | 20 | 20 | 20 | 20 | met |
-| First step 1 us after PD release, against the column on throughout | 3% | 0.00% | 0.00% | 0.05% | met |
-| Mean step while PD is high | 3.2 to 4.8 mV | 3.91 mV | | 3.59 mV | met |
+| First step 1 us after PD release, against the column on throughout | 3% | 0.03% | 0.00% | 0.05% | met |
+| Mean step while PD is high | 3.2 to 4.8 mV | 3.94 mV | | 4.19 mV | met |
 
-Both planted faults are caught: STORE on the routing plate fails LVS in the
-pixel configuration, and C_D drawn oversize fails the step window. The
+All four planted faults are caught in the same runs: STORE on the routing
+plate fails LVS in the pixel configuration, C_D drawn oversize fails the step
+window, C_D drawn at half its area fails the step at tt, and a 3-bit spacing
+counter in the burst generator fails its testbench. The half-area C_D also
+moves the model's fitted figures: on a clean clone of ed186a9 with its patch
+applied, `signoff sim signoff/noatally.toml model --corner tt --samples 0`
+fitted a step of 3.12 mV near reset (4.01 mV without it), a step delay of
+17.5 ns (22.1 ns) and a full scale of 407 mV (521 mV), while the model still
+agreed with the transistors (0.06 mV), since it is fitted to the same
+circuit. The
 crossings of the supply, temperature and passive ranges are in
-doc/crossings.md (outside CI).
+doc/crossings.md (outside CI), and the tester's calibration of a 64 by 64
+array of the model is in doc/calibration.md.
 
 Every row that is not met, and every part not built yet, stands in
-signoff/pending with its reason. The `signoff run` verdict stays SIGNOFF OPEN
-until that list is empty.
+signoff/pending with its reason; a stretch row that is missed is printed there
+too.
 
 ## Array requirements
 
@@ -126,7 +146,10 @@ it, and the figures above assume the following.
   must supply current: 32 uA for a row of 256 firing every 160 ns in test
   mode, and about 20 nA for every pixel counting at 1 Mcount/s.
 - The VCAS column line is at least 1 um of met1 over 2.56 mm. A column whose
-  every pixel counts at 10 Mcount/s draws about 50 uA from it.
+  every pixel counts at 10 Mcount/s draws about 50 uA from it, and the VCAS
+  source must then hold its level within about 17 mV at ff_hot. The bench's
+  diode generator does so at 512 uA; a source for the whole array counting
+  at that rate is not designed (pending row array_vcas_source).
 - Every bias line runs down its own column from a bus at the array edge. A
   row-wide INJ burst then loads each column line with one pixel, as a photon
   does. The buses carry 1 nF of MIM decoupling on VCAS and VPW and 100 pF on

@@ -67,13 +67,13 @@ A record or pixel that cannot be calibrated is rejected with its file, line and 
 
 ## Array run
 
-`make calibration-array` runs a 64 by 64 array of the real-number model (rtl/pixel_model.sv, or the file given as PIXEL_MODEL) through the procedure above in one Icarus run. The pixels share the real burst generator (rtl/burst.sv) on INJ. Each pixel's STEP_MV is drawn with a fixed seed around the model's own STEP_MV, with the step spread of the extracted pixel (sigma 3.52% of the mean from the 30 mismatch samples of the packet bench at tt). The run writes the raw file, calibrates it, then exposes every pixel to 100 photons 100 ns apart and converts the drop back to counts, once with the pixel's own gain and offset and once with the array's mean gain and offset for all. The bench stops if a burst fires a wrong number of pulses, and the run fails if any record is rejected.
+`make calibration-array` runs a 64 by 64 array of the real-number model (rtl/pixel_model.sv, or the file given as PIXEL_MODEL) through the procedure above in one Icarus run. The pixels share the real burst generator (rtl/burst.sv) on INJ. Each pixel's STEP_MV is drawn with a fixed seed around the model's own STEP_MV, with the step spread of the extracted pixel (sigma 2.75% of the mean from the 30 mismatch samples of the packet bench at tt in the CI run of ed186a9). The run writes the raw file, calibrates it, then exposes every pixel to 100 photons 100 ns apart and converts the drop back to counts, once with the pixel's own gain and offset and once with the array's mean gain and offset for all. The bench stops if a burst fires a wrong number of pulses, and the run fails if any record is rejected.
 
-The model's TICK_NS is raised to 20 ns for this run, which takes about two and a half minutes on one core. On a 16 by 16 array the rms count error after calibration was 0.10099 counts with the model's own 1 ns tick and 0.10101 counts with 20 ns, and the worst 0.15919 and 0.15921 counts.
+The model's TICK_NS is raised to 20 ns for this run, which takes about two and a quarter minutes on one core. On a 16 by 16 array, with the model's earlier typical-corner fit, the rms count error after calibration was 0.10099 counts with the model's own 1 ns tick and 0.10101 counts with 20 ns, and the worst 0.15919 and 0.15921 counts.
 
 | Figure, 100-count exposure | Own gain and offset | One gain for all |
 |---|---|---|
-| rms count error | 0.103 | 3.54 |
-| worst count error | 0.179 (pixel 860) | 13.3 (pixel 860) |
+| rms count error | 0.097 | 2.77 |
+| worst count error | 0.160 (pixel 860) | 10.5 (pixel 860) |
 
-The calibrated gains have a mean of 3.476 mV per count and a sigma of 3.51% of it (3.044 to 3.930 mV per count), no pixel is flagged, and the worst residual is 0.17% of the swing. These figures come from the model with its typical-corner fit to the extracted pixel (STEP_MV 3.981 mV, STEP_CHANGE -0.93%, SF_GAIN 0.853 with its fitted curvature), in `make calibration-array`, which took 2 min 28 s. The model has no read noise, so the error after calibration is the model's own nonlinearity and droop, which a straight line through the bursts leaves behind. With one gain for all, the error is the step spread times the count.
+The calibrated gains have a mean of 3.506 mV per count and a sigma of 2.74% of it (3.165 to 3.865 mV per count), no pixel is flagged, and the worst residual is 0.21% of the swing. These figures come from `make calibration-array` (2 min 15 s) on the model with its defaults, the typical-corner fit to the extracted pixel of revision ed186a9 (STEP_MV 4.007 mV, STEP_CHANGE -0.43%, SF_GAIN 0.851 with its fitted curvature). The model has no read noise, so the error after calibration is the model's own nonlinearity and droop, which a straight line through the bursts leaves behind. With one gain for all, the error is the step spread times the count.

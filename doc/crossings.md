@@ -81,3 +81,23 @@ Revision f5834ea95430, with the detector PMOS at L 0.2 um and the bench generato
 | Bright column's step change, limit 1% | 0.02% | 0.43% | 0.13% | 0.49% |
 
 One item is missed. At ss with low passives the largest step (4.74 mV) takes COL 4.9 mV below the column source's 0.35 V compliance, with INL 0.62% and every count counted. It stands in signoff/pending under crossings, with the column headroom row. The bright column now holds at both fast and hot crossings.
+
+## Run 4
+
+Revision c9e21c476cd9, with the NMOS-trip delay threshold drawn (XMthr_p W 0.42 L 6 on pulse_n, XMthr_n W 0.42 L 4, C_D 2.82 um square). The circuit is the one of the clean-clone CI run of ed186a9, which changed only the model's defaults. The rearm bench runs on the block schematics; packet, wake and count simulate the extracted pixel. Every run completed. Command: `make crossings`.
+
+| Figure | ss_cold_vdd_high | ff_hot_vdd_low | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|
+| Re-arm (ns), limit 50 | 21.1 | 15.3 | 17.6 | 20.5 |
+| Pulses per avalanche | 1 | 1 | 1 | 1 |
+| Pulse width (ns) | 19.7 | 14.4 | 16.0 | 19.7 |
+| Step (mV), packet bench | 4.02 | 3.87 | 4.51 | 3.92 |
+| Wake (ns), limit 1000 | 562 | 607 | 595 | 587 |
+| First step 1 us after release, limit 3% | 0.02% | 0.03% | 0.02% | 0.03% |
+| INL, limit 2% | 0.71% | 0.89% | 0.64% | 0.93% |
+| Counted, first 20 counted | 128, 20 | 128, 20 | 128, 20 | 128, 20 |
+| Step near full scale against near reset, limit 1% | 0.14% | 0.44% | 0.37% | 0.24% |
+| COL above 0.35 V (mV), limit 50 | 394.2 | 213.8 | **19.9** | 527.7 |
+| Bright column's step change, limit 1% | 0.08% | 0.53% | 0.04% | 0.43% |
+
+The step now stays within 3.87 to 4.02 mV at three of the four crossings, against 3.31 to 4.74 mV in run 3. One item is still missed. At ss with low passives the step is 4.51 mV. Both MIM capacitors are low there, and the step is the packet over C_S while the packet follows the whole delay node's capacitance, of which C_D is only a part, so the step rises as the MIM capacitance falls (a reading of the figures, not a separate run). The larger step takes COL to 19.9 mV above the column source's compliance, with INL 0.64% and every count counted. It stands in signoff/pending under crossings. At the sign-off corners the row is met (78.5 mV at ss_cold).

@@ -68,6 +68,8 @@ The pixel is drawn as one cell (layout/pixel.py, doc/layout.md) of 22.0 um by 21
 
 A burst starts 4 clocks after TEST_EN rises, and only if TEST_EN was seen low since reset, so a reset or power-up with TEST_EN held high fires nothing. COUNT = 0 fires nothing and leaves BUSY low. TEST_EN falling stops a burst within 3 clocks, and INJ stays low.
 
+The generator has 17 flip-flops. Through the stock OpenROAD flow with sky130_fd_sc_hd at 100 MHz and a 5% derate on cells and wires, its worst setup slack is 3.05 ns (ss, -40 C, 1.60 V) and its worst hold slack 0.17 ns (ff, -40 C, 1.95 V), with no detailed-routing violation (CI run of ed186a9, `python3 flow/run.py`). Its testbench around the pixel model and its reset test in Icarus found no failure and no unknown output in the same run.
+
 ## Operating conditions
 
 | Parameter | Min | Typ | Max | Unit |
@@ -84,3 +86,94 @@ The process corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors 
 ## Readout
 
 The select edge moves STORE by 10 to 15 mV through the follower's gate-source capacitance, with no loss of charge, so a frame is read as a difference within one select window: raise SEL, wait for COL to settle, read COL, pulse RST_N low, wait and read COL again. The difference is the count times the gain. COL settles after a change of STORE with a time constant of 63 to 73 ns over the corners (2 pF column, 5 uA source), and after SEL rises it climbs from the column source's floor, so the tester waits 1 us before each reading.
+
+## Electrical characteristics
+
+Every figure below comes from the clean-clone CI run of revision ed186a9 (`.ci/run`: `signoff run signoff/noatally.toml` and `signoff run signoff/pixel.toml`, both SIGNOFF PASS) unless the row says otherwise. The column From gives the netlist: x is the extracted pixel, s a schematic (the rearm bench runs the front end, one-shot, sink and storage on their own, and the read-noise estimate the follower and column source alone), m the model. Limits are the specification's, or the project's own where marked (p). The plots are drawn by doc/plots.py (`make plots`) from the run folders of that run and of `make datasheet-sweeps`, and the layout plot by layout/plot.py.
+
+| Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Unit | From |
+|---|---|---|---|---|---|---|---|
+| Step at the storage node | packet bench, four avalanches after reset | 4.00 | 3.98 | 4.26 | 3.8 to 4.2 at tt | mV | x |
+| Gain at COL | count bench, median step | 3.51 | 3.47 | 3.75 | | mV per count | x |
+| COL after reset (offset) | packet bench, SEL high | 1.093 | 0.871 | 1.317 | | V | x |
+| COL swing over 128 counts | count bench | 445 | 441 | 474 | | mV | x |
+| Lowest COL, 128 counts | count bench | 0.646 | 0.428 | 0.840 | 0.40 (p) | V | x |
+| INL over 0 to 128 counts | count bench | 0.80 | 0.69 | 0.90 | 2 | % of full scale | x |
+| Step near full scale against near reset | count bench | 0.24 | 0.26 | 0.31 | 1 (p) | % | x |
+| Step spread, sigma over mean | packet bench, 30 mismatch samples | 2.75 | | | 4 (stretch 2) | % | x |
+| Injected against photon step | inject bench, 16 of each | 2.17 | 2.53 | 2.38 | 3 | % | x |
+| SPAD re-arm after an avalanche | rearm bench | 18.1 | 20.4 | 17.0 | 50 | ns | s |
+| Packet pulse width | packet_width bench | 20.1 | 22.8 | 18.9 | | ns | x |
+| Step 3 ns or more after re-arm, against 100 ns after | spacing bench | 1.57 | 1.83 | 0.42 | 3 (p) | % | x |
+| COL within 2 mV after PD release | wake bench | 657 | 597 | 583 | 1000 | ns | x |
+| First step 1 us after PD release, against the column on throughout | wake bench | 0.03 | 0.00 | 0.05 | 3 (p) | % | x |
+| Droop over 100 us, worst of reset and full scale | hold bench | | | 3.49 | 4 at ff_hot | mV | x |
+| Average supply current, 1 Mcount/s, 10% readout | power bench | 0.978 | | 1.093 | 1.2 at tt | uA | x |
+| Power-down current | power bench, PD high | 39.8 | | 42.3 | 50 at ff_hot | nA | x |
+| Read noise, estimate from .noise and kT/C | two samples and two resets | 0.24 | 0.22 | 0.26 | 0.5 (stretch) | mV rms | s |
+| Model against transistors, settled COL after 128 counts | model bench | 0.11 | 0.07 | 0.10 | 5 | mV | m, x |
+| Cell size | layout/pixel.py | 22.0 by 21.0 (465 um2) | | | | um | layout |
+
+The power-down current is mostly the sink's own 40 nA, which runs on so that the pixel keeps counting while PD is high. ngspice puts its minimum conductance (1 pS) across every junction. The model bench's fit at tt finds 1.75 pA leaving STORE at the reset level, about what that conductance alone draws at 1.8 V, so the droop figure is somewhat pessimistic.
+
+![Count staircase and INL](count.png)
+
+![Storage droop at ff_hot](droop.png)
+
+![COL after power-down release](wake.png)
+
+## Gain and offset before calibration
+
+The gain at the storage node is the step per count. Over the three corners it runs from 3.98 to 4.26 mV (mean 4.08 mV), and over mismatch its sigma is 2.75% of its 3.99 mV mean at tt (30 samples of the packet bench in the CI run). The follower's gain of 0.85 takes it to 3.47 to 3.75 mV per count at COL. The offset, COL after reset, follows VDD: 0.871 V at ss_cold, 1.093 V at tt and 1.317 V at ff_hot, with a sigma of 6.2 mV over the same 30 mismatch samples at tt (mean 1.095 V).
+
+The delay threshold sets its trip with an NMOS against a load gated by the pulse, so the step holds over temperature and follows the supply in part. At tt the packet bench (`make datasheet-sweeps` at revision ed186a9, extracted pixel) gave:
+
+| Condition | Step (mV) | COL after reset (V) |
+|---|---|---|
+| -40 C, 1.8 V | 4.05 | 1.060 |
+| 27 C, 1.8 V | 4.00 | 1.093 |
+| 105 C, 1.8 V | 3.87 | 1.126 |
+| 27 C, 1.62 V | 3.95 | 0.931 |
+| 27 C, 1.98 V | 4.18 | 1.257 |
+
+That is about -0.03%/K over temperature and +16%/V over supply, so gain calibration must be made at the operating supply.
+
+![Step over mismatch](step_histogram.png)
+
+![Step over temperature and supply](gain.png)
+
+## Gain calibration
+
+An injected pulse removes the same packet as an avalanche, so the tester measures each pixel's gain with bursts of injected pulses (0, 32, 64, 96 and 128), reading COL 1 us after reset and 1 us after each burst with SEL held high. `python3 -m noatally.calibrate RAW.csv -o TABLE.csv` fits gain (mV per count) and offset per pixel and flags pixels whose gain falls outside 2.8 to 5.6 mV per count or whose worst burst lies more than 2% of the swing off the fitted line. doc/calibration.md gives the procedure, the file formats and the rejections.
+
+After calibration the residual is what a straight line through the bursts leaves of the pixel's own nonlinearity and droop. For a 64 by 64 array of the model with steps drawn at the measured 2.75% spread (`make calibration-array`, model at tt, no read noise), a 100-count exposure converted back with each pixel's own gain and offset is off by 0.097 counts rms (worst 0.160), against 2.77 counts rms (worst 10.5) with one gain and offset for the whole array.
+
+## Behavioural model
+
+rtl/pixel_model.sv is a real-number SystemVerilog model of the pixel from its events to COL. It models the step per event as a linear function of the storage level, the reset level, the step's delay to the end of the pulse, a leakage that depends on the level, the follower's transfer with its curvature near the reset level, the column's settling, and clipping at the sink's and the column source's limits. Its defaults are the typical corner's fit, and a per-pixel gain is set by overriding STEP_MV.
+
+The model bench (`signoff sim signoff/noatally.toml model --corner C`) fits the parameters at each corner from short runs of the extracted pixel (steps near reset and near full scale, the storage leakage at two levels, the follower's DC transfer), runs the model in Icarus for 128 events, runs the transistor count at the same corner, and prints the difference of the settled COL after 128 counts.
+
+The fitted figures of the CI run of ed186a9 (model, fitted to the extracted pixel at each corner):
+
+| Figure | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| STORE after reset | 1.805 | 1.623 | 1.987 | V |
+| Step near reset | 4.007 | 3.992 | 4.271 | mV |
+| Step change at full scale | -0.43 | -0.46 | -0.48 | % |
+| Step delay after the event | 22.1 | 25.6 | 20.7 | ns |
+| Leakage out of STORE, at reset and at full scale | 1.75, 0.74 | 1.39, 0.49 | 3.35, 1.65 | pA |
+| Follower gain at the reset level | 0.851 | 0.855 | 0.849 | |
+| Column settling time constant, at reset and at full scale | 66, 70 | 62, 67 | 70, 74 | ns |
+| Settled COL after 128 counts, model | 0.6455 | 0.4278 | 0.8382 | V |
+| Settled COL after 128 counts, transistors | 0.6454 | 0.4277 | 0.8381 | V |
+| Difference (limit 5 mV) | 0.11 | 0.07 | 0.10 | mV |
+
+Before the first count the model's COL is 0.5 to 0.8 mV off the transistors', because the follower's gain falls within 50 mV of the reset level, where the select switch nears saturation.
+
+## Limitations
+
+- Column headroom at the crossing of the slow process, the cold end, low supply and low MIM capacitance: COL's lowest level after 128 counts is 19.9 mV above the column source's 0.35 V compliance, against the 50 mV that the sign-off corners keep (78.5 mV at ss_cold). INL there is 0.64% and every count is counted (doc/crossings.md, run 4).
+- The step spread is 2.75% against the 2% stretch goal.
+- The array bias generator is not part of this IP. The bench's diode generator holds one bright column, but a VCAS source for the whole array counting photons is not designed.
+- Antenna and density rules were not run on the pixel.
