@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed, by working concrete cases
 through it at the worst corner. A second reading of the plan added cases P1 to
-P4, and a review of the first circuit added cases 13 to 18. Cases D1 to D4
+P4, and a review of the first circuit added cases 13 to 18. Cases D1 to D5
 were found in the sign-off runs of the drawn pixel and of the calibration. Each row names the
 bench, row or test that would show the fault if it came back. A row marked
 pending is not built yet and stands in the pending list.
@@ -55,9 +55,14 @@ Review of the plan
        ss_cold and compresses the top of the range.
      - serious
      - Column source saturated down to 0.35 V, follower overdrive 50 mV or
-       less.
-     - ``count`` bench, row ``column_headroom`` beside ``inl``. The margin
-       at ss_cold is 9.7 mV against 50 mV, so the row is pending.
+       less. That alone left 9.7 mV of margin at ss_cold. The delay
+       threshold now sets its trip with an NMOS against a load gated by the
+       pulse, so the step no longer grows in the cold, and the margin at
+       ss_cold is 78.5 mV on the extracted pixel.
+     - ``count`` bench, row ``column_headroom`` beside ``inl``, at every
+       corner. At the crossing of ss, low supply and low MIM capacitance
+       the margin is 19.9 mV (crossings run 4, pending row
+       ``crossings``).
    * - 6
      - A continuously running sink in every pixel alone exceeds the
        power-down current.
@@ -287,3 +292,14 @@ Faults found on the drawn pixel
        before it reads COL (doc/calibration.md, Procedure).
      - ``make calibration-array`` (outside CI); pytest case for a
        wrong-way burst, which must be rejected
+   * - D5
+     - With the NMOS-trip delay threshold first drawn, injected steps at
+       ss_cold came out 4.44% smaller than photon steps. An injected pulse
+       holds hit high for about 18.5 ns, and hit_b then rises beside the
+       high-impedance timeout node (0.46 fF) as the delay nears the trip.
+     - serious
+     - timeout runs on the channel's bottom track, three tracks from hit_b
+       (0.16 fF). The match is 2.17%, 2.53% and 2.38% at tt, ss_cold and
+       ff_hot, within the 3% row but with less margin than the inverter
+       threshold had at ss_cold.
+     - ``inject`` bench, row ``inject_match``, at every corner
