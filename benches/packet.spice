@@ -25,8 +25,7 @@ save v(xpix.store) v(trig) v(col)
 tran 0.02n 0.95u 0 1n
 let store = v(xpix.store)
 let trig = v(trig)
-let col = v(col)
-wrdata packet.dat store trig col
+wrdata packet.dat store trig
 meas tran col_reset_v find v(col) at=0.45u
 .endc
 .end

@@ -20,8 +20,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from noatally import measure  # noqa: E402
-from noatally.post import COUNT_EVENTS, PACKET_EVENTS  # noqa: E402
+from noatally import measure, post  # noqa: E402
+from noatally.post import COUNT_EVENTS  # noqa: E402
 from noatally.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -72,12 +72,7 @@ def step_histogram(run):
     samples = sorted(Path(run, "packet").glob("tt_sample_*"))
     if len(samples) < 2:
         raise WaveformError(f"{run}/packet: no mismatch samples")
-    steps = []
-    for sample in samples:
-        time, (store, trig) = read_wrdata(sample / "packet.dat", ["store", "trig"])
-        events = measure.event_times(time, trig, PACKET_EVENTS)
-        steps.append(np.mean(measure.staircase_steps(time, store, events)) * 1e3)
-    steps = np.array(steps)
+    steps = np.array([post.packet(sample)["step_mv"] for sample in samples])
     figure, axes = plt.subplots(figsize=SIZE)
     axes.hist(steps, bins=12, color="tab:blue")
     axes.set_xlabel("step at the storage node (mV)")
@@ -126,10 +121,7 @@ def wake_plot(run):
 def sweep_steps(base, name):
     points = []
     for run in sorted(folder(base, name, "spec", "packet").iterdir()):
-        value = float(run.name.split("_")[-1])
-        time, (store, trig) = read_wrdata(run / "packet.dat", ["store", "trig"])
-        events = measure.event_times(time, trig, PACKET_EVENTS)
-        points.append((value, np.mean(measure.staircase_steps(time, store, events)) * 1e3))
+        points.append((float(run.name.split("_")[-1]), post.packet(run)["step_mv"]))
     if len(points) < 2:
         raise WaveformError(f"{base}/{name}: fewer than two sweep points")
     return np.array(sorted(points))
