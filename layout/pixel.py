@@ -8,24 +8,25 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
     "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
-    "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "via3": (70, 44), "m4": (71, 20), "via4": (71, 44), "m5": (72, 20), "capm": (89, 44), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "hvntm": (125, 20),
     "lvtn": (125, 44), "boundary": (235, 4),
 }
-PIN_LAYERS = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
-TEXT_LAYERS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+PIN_LAYERS = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16), "m5": (72, 16)}
+TEXT_LAYERS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
 
 # Metal stack from li up: cut to the next layer, its size and space, and the
 # enclosures below and above
-STACK = ["li", "m1", "m2", "m3", "m4"]
+STACK = ["li", "m1", "m2", "m3", "m4", "m5"]
 CUTS = {
     "li": ("mcon", 0.17, 0.19, 0.0, 0.06),
     "m1": ("via1", 0.15, 0.17, 0.085, 0.085),
     "m2": ("via2", 0.20, 0.20, 0.085, 0.065),
     "m3": ("via3", 0.20, 0.20, 0.09, 0.065),
+    "m4": ("via4", 0.80, 0.80, 0.19, 0.31),
 }
-WIDTH = {"li": 0.17, "m1": 0.14, "m2": 0.14, "m3": 0.3, "m4": 0.3}
-PAD = {"li": 0.25, "m1": 0.29, "m2": 0.32, "m3": 0.5, "m4": 0.5}  # least square pad, area rules included
+WIDTH = {"li": 0.17, "m1": 0.14, "m2": 0.14, "m3": 0.3, "m4": 0.3, "m5": 1.6}
+PAD = {"li": 0.25, "m1": 0.29, "m2": 0.32, "m3": 0.5, "m4": 0.5, "m5": 2.0}  # least square pad, area rules included
 
 GRID = 0.005
 CLOSE = {"nsdm": 0.38, "psdm": 0.38, "npc": 0.27, "hvntm": 0.7, "lvtn": 0.38, "hvi": 0.7}
@@ -42,6 +43,8 @@ class Canvas:
         self.cell = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
         self.regions = {key: db.Region() for key in LAYERS}
+        self.pins, self.probes = [], []
+        self.closed = False
 
     def box(self, layer, x1, y1, x2, y2):
         x1, x2 = sorted((snap(x1), snap(x2)))
@@ -86,17 +89,13 @@ class Canvas:
                              max(span_y + 2 * enclosure, least))
 
     def label(self, layer, x, y, text, pin=False):
-        layout = self.layout
-        point = db.Trans(db.Point(round(x * 1000), round(y * 1000)))
-        self.cell.shapes(layout.layer(*TEXT_LAYERS[layer])).insert(db.Text(text, point))
-        if pin:
-            self.cell.shapes(layout.layer(*PIN_LAYERS[layer])).insert(db.Text(text, point))
+        put_label(self.layout, self.cell, layer, x, y, text, pin)
+        if not pin:
+            self.probes.append((layer, x, y, text))
 
     def pin(self, layer, x1, y1, x2, y2, text):
-        layout = self.layout
-        box = db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000))
-        self.cell.shapes(layout.layer(*PIN_LAYERS[layer])).insert(box)
-        self.label(layer, (x1 + x2) / 2, (y1 + y2) / 2, text, pin=True)
+        put_pin(self.layout, self.cell, layer, x1, y1, x2, y2, text)
+        self.pins.append((layer, x1, y1, x2, y2, text))
 
     def stamp(self, device):
         """Copies a device's shapes in at its place."""
@@ -104,15 +103,78 @@ class Canvas:
             for box in boxes:
                 self.box(layer, *box)
 
-    def write(self, path):
+    def close(self):
         # Implants and markers of neighbouring devices are merged where their
         # gap is under the layer's spacing rule.
+        if self.closed:
+            return
         for key, gap in CLOSE.items():
             grow = round(gap * 500)
             self.regions[key] = self.regions[key].sized(grow).sized(-grow)
+        self.closed = True
+
+    def write(self, path):
+        self.close()
         for key, region in self.regions.items():
             self.cell.shapes(self.index[key]).insert(region.merged())
         self.layout.write(path)
+
+    def write_array(self, path, rows, columns):
+        """Abutted copies of the cell at its pitch, with the pixel's own labels left out."""
+        self.close()
+        layout = db.Layout()
+        layout.dbu = 0.001
+        pixel = layout.create_cell(self.cell.name)
+        for key, region in self.regions.items():
+            pixel.shapes(layout.layer(*LAYERS[key])).insert(region.merged())
+        top = layout.create_cell("array")
+        for row in range(rows):
+            for column in range(columns):
+                offset = db.Point(round(column * CELL_WIDTH * 1000), round(row * CELL_HEIGHT * 1000))
+                top.insert(db.CellInstArray(pixel.cell_index(), db.Trans(offset)))
+
+        # ARRAY PORTS
+        # Row lines take the row's index, column lines the column's, and
+        # pixel ports and probes both.
+        for layer, x1, y1, x2, y2, text in self.pins:
+            for row, column, name in array_names(text, rows, columns):
+                dx, dy = column * CELL_WIDTH, row * CELL_HEIGHT
+                put_pin(layout, top, layer, x1 + dx, y1 + dy, x2 + dx, y2 + dy, name)
+        for layer, x, y, text in self.probes:
+            for row in range(rows):
+                for column in range(columns):
+                    put_label(layout, top, layer, x + column * CELL_WIDTH, y + row * CELL_HEIGHT,
+                              f"{text}{row}{column}")
+        layout.write(path)
+
+
+ROW_NETS = ("SEL", "RST_N", "INJ")
+COLUMN_NETS = ("COL", "VCAS", "VDIS", "VPW", "VQ", "VQB")
+GLOBAL_NETS = ("VDD", "VSS")
+
+
+def array_names(text, rows, columns):
+    """Where a pixel port is labelled in the array, and under which name."""
+    if text in GLOBAL_NETS:
+        return [(0, 0, text)]
+    if text in ROW_NETS:
+        return [(row, 0, f"{text}{row}") for row in range(rows)]
+    if text in COLUMN_NETS:
+        return [(0, column, f"{text}{column}") for column in range(columns)]
+    return [(row, column, f"{text}{row}{column}") for row in range(rows) for column in range(columns)]
+
+
+def put_label(layout, cell, layer, x, y, text, pin=False):
+    point = db.Trans(db.Point(round(x * 1000), round(y * 1000)))
+    cell.shapes(layout.layer(*TEXT_LAYERS[layer])).insert(db.Text(text, point))
+    if pin:
+        cell.shapes(layout.layer(*PIN_LAYERS[layer])).insert(db.Text(text, point))
+
+
+def put_pin(layout, cell, layer, x1, y1, x2, y2, text):
+    box = db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000))
+    cell.shapes(layout.layer(*PIN_LAYERS[layer])).insert(box)
+    put_label(layout, cell, layer, (x1 + x2) / 2, (y1 + y2) / 2, text, pin=True)
 
 
 # DEVICES
@@ -1104,6 +1166,9 @@ def main():
     canvas, _ = build()
     canvas.write(target)
     print(f"wrote {target}")
+    array = os.path.join(os.path.dirname(target), "array.gds")
+    canvas.write_array(array, 2, 2)
+    print(f"wrote {array}")
 
 
 if __name__ == "__main__":
