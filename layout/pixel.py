@@ -111,6 +111,21 @@ class Canvas:
         for key, gap in CLOSE.items():
             grow = round(gap * 500)
             self.regions[key] = self.regions[key].sized(grow).sized(-grow)
+
+        # An implant within its spacing of the top or bottom edge is taken to
+        # the edge, so that it meets its twin in the abutted row instead of
+        # standing too close to it.
+        top = round(CELL_HEIGHT * 1000)
+        for key in ("nsdm", "psdm"):
+            reach = round(CLOSE[key] * 1000)
+            region = self.regions[key].merged()
+            for polygon in region.each():
+                box = polygon.bbox()
+                if box.bottom < reach:
+                    region.insert(db.Box(box.left, 0, box.right, box.bottom + 1))
+                if box.top > top - reach:
+                    region.insert(db.Box(box.left, box.top - 1, box.right, top))
+            self.regions[key] = region.merged()
         self.closed = True
 
     def write(self, path):
@@ -526,23 +541,41 @@ HVI = [
 
 # ROWS AND COLUMNS
 # Lines that cross the cell edge to edge, so that pixels abut into an array.
-# Row lines run in metal 1 along x, column lines in metal 2 along y.
+# Row lines run along x, in metal 3 where the band under C_D is free, and
+# column lines along y in metal 2. No line crosses the cell the other way.
 VCAS_WIDTH = 1.0   # a bright column draws about 50 uA on VCAS
 LINE_WIDTH = 0.2
-ROW_LINES = {      # net: (y centre, width)
-    "VSS_BOTTOM": (0.28, 0.3),
-    "INJ": (0.78, 0.14),
-    "RST_N": (20.22, 0.14),
-    "VSS_TOP": (20.72, 0.3),
+ROW_LINES = {      # net: (layer, y centre, width)
+    "VSS_BOTTOM": ("m1", 0.28, 0.3),
+    "INJ": ("m3", 1.8, 1.0),        # 256 Minj gates, about 6.5 pF
+    "SEL": ("m3", 3.45, 1.5),       # 256 select gates, about 32 pF, settled in 30 ns at ff_hot
+    "RST_N": ("m1", 20.22, 0.14),   # thick-oxide reset gates only, a few ns over the row
+    "VSS_TOP": ("m1", 20.72, 0.3),
 }
 COLUMN_LINES = {   # net: (x centre, width)
     "VDIS": (2.405, LINE_WIDTH),
     "VCAS": (3.3, VCAS_WIDTH),
     "VPW": (0.6, LINE_WIDTH),
-    "SEL": (12.0, LINE_WIDTH),
-    "COL": (17.35, LINE_WIDTH),
+    "COL": (17.35, 0.5),            # carries the follower's 5 uA to the column source
     "VQB": (19.96, LINE_WIDTH),
-    "VQ": (18.4, LINE_WIDTH),
+    "VQ": (18.4, 0.5),              # the SPAD recharge of the whole column
+}
+
+# SUPPLY MESH
+# Metal 5 columns and metal 4 rows on VDD and VSS, fed from the array's four
+# sides. The metal 4 rows sit in the free band under C_D, outside the metal 3
+# row lines, where each drops to its pixel's own supply.
+MESH_COLUMNS = {   # net: (x centre, width), metal 5
+    "VDD": (7.6, 3.0),
+    "VSS": (16.6, 3.0),
+}
+MESH_ROWS = {      # net: (y centre, width), metal 4
+    "VSS": (0.6, 1.2),
+    "VDD": (5.2, 1.2),
+}
+MESH_DROPS = {     # net: x of the drops from metal 4 to the pixel's metal 2
+    "VSS": (1.2,),
+    "VDD": (10.62,),
 }
 
 # MIM CAPACITORS
@@ -586,14 +619,27 @@ def build():
         canvas.stamp(Tap(polarity, *box, markers=markers))
     for box in HVI:
         canvas.box("hvi", *box)
-    for net, (y, width) in ROW_LINES.items():
-        canvas.box("m1", 0, y - width / 2, CELL_WIDTH, y + width / 2)
+    for net, (layer, y, width) in ROW_LINES.items():
+        canvas.box(layer, 0, y - width / 2, CELL_WIDTH, y + width / 2)
     for net, (x, width) in COLUMN_LINES.items():
         canvas.box("m2", x - width / 2, 0, x + width / 2, CELL_HEIGHT)
+    mesh(canvas)
     capacitors(canvas)
     route(canvas, strips)
     canvas.box("boundary", 0, 0, CELL_WIDTH, CELL_HEIGHT)
     return canvas, strips
+
+
+def mesh(canvas):
+    for net, (x, width) in MESH_COLUMNS.items():
+        canvas.box("m5", x - width / 2, 0, x + width / 2, CELL_HEIGHT)
+        y = MESH_ROWS[net][0]
+        for offset in (-0.8, 0.8):
+            canvas.via(x + offset, y, "m4", "m5")
+    for net, (y, width) in MESH_ROWS.items():
+        canvas.box("m4", 0, y - width / 2, CELL_WIDTH, y + width / 2)
+        for x in MESH_DROPS[net]:
+            canvas.via(x, y, "m2", "m4")
 
 
 def capacitors(canvas):
@@ -1062,8 +1108,8 @@ def route(canvas, strips):
     first, second = pad("inj", "XMinj"), pad("inj", "XMinj", 1)
     li_box(first[0], first[1] - 0.085, second[0], first[1] + 0.085)
     via(first, "li", "m2")
-    wire("m2", first, (first[0], ROW_LINES["INJ"][0]))
-    via((first[0], ROW_LINES["INJ"][0]), "m1", "m2")
+    wire("m2", first, (first[0], ROW_LINES["INJ"][1]))
+    via((first[0], ROW_LINES["INJ"][1]), "m2", "m3")
     for which in (0, 1):
         x, y = at("inj", "VSS", which)
         li_box(x - 0.085, 0.27, x + 0.085, y)
@@ -1104,8 +1150,8 @@ def route(canvas, strips):
     # RST_N, and VDD of the reset device, cascode and follower
     x, y = pad("rst", "Xrst")
     via((x, y), "li", "m2")
-    wire("m2", (x, y), (x, ROW_LINES["RST_N"][0]))
-    via((x, ROW_LINES["RST_N"][0]), "m1", "m2")
+    wire("m2", (x, y), (x, ROW_LINES["RST_N"][1]))
+    via((x, ROW_LINES["RST_N"][1]), "m1", "m2")
     x, y = at("rst", "VDD")
     li_box(x - 0.085, 15.745, x + 0.085, y)
     via((9.6, 15.745), "li", "m1")
@@ -1133,8 +1179,11 @@ def route(canvas, strips):
     wire("m1", (points[0], col_y), (COLUMN_LINES["COL"][0], col_y))
     via((COLUMN_LINES["COL"][0], col_y), "m1", "m2")
     first, last = pad("sel", "Xsel"), pad("sel", "Xsel", 6)
-    li_box(COLUMN_LINES["SEL"][0] - 0.175, first[1] - 0.085, last[0] + 0.175, first[1] + 0.085)
-    via((COLUMN_LINES["SEL"][0], first[1]), "li", "m2")
+    sel_x = 12.0
+    li_box(sel_x - 0.175, first[1] - 0.085, last[0] + 0.175, first[1] + 0.085)
+    via((sel_x, first[1]), "li", "m2")
+    wire("m2", (sel_x, first[1]), (sel_x, ROW_LINES["SEL"][1]))
+    via((sel_x, ROW_LINES["SEL"][1]), "m2", "m3")
 
     # PLATE TIES AND SHIELD
     # The plate reaches the top VSS rail, and a metal 4 strip on VSS lies over
@@ -1149,10 +1198,11 @@ def route(canvas, strips):
     # PORTS
     canvas.pin("m1", 0.0, 0.13, 0.5, 0.43, "VSS")
     canvas.pin("m2", vdd_column - 0.07, 0.0, vdd_column + 0.07, 0.5, "VDD")
-    canvas.pin("m1", 0.0, ROW_LINES["INJ"][0] - 0.07, 0.5, ROW_LINES["INJ"][0] + 0.07, "INJ")
-    canvas.pin("m1", 0.0, ROW_LINES["RST_N"][0] - 0.07, 0.5, ROW_LINES["RST_N"][0] + 0.07, "RST_N")
+    for net in ("INJ", "SEL", "RST_N"):
+        layer, y, width = ROW_LINES[net]
+        canvas.pin(layer, 0.0, y - width / 2, 0.5, y + width / 2, net)
     canvas.pin("m1", 17.6, spad_y - 0.07, 18.2, spad_y + 0.07, "SPAD")
-    for net in ("VDIS", "VCAS", "VPW", "SEL", "COL", "VQB", "VQ"):
+    for net in ("VDIS", "VCAS", "VPW", "COL", "VQB", "VQ"):
         x, width = COLUMN_LINES[net]
         canvas.pin("m2", x - width / 2, 0.0, x + width / 2, 0.5, net)
     canvas.label("m1", 8.0, store_y, "STORE")
