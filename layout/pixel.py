@@ -566,16 +566,16 @@ COLUMN_LINES = {   # net: (x centre, width)
 # sides. The metal 4 rows sit in the free band under C_D, outside the metal 3
 # row lines, where each drops to its pixel's own supply.
 MESH_COLUMNS = {   # net: (x centre, width), metal 5
-    "VDD": (7.6, 3.0),
-    "VSS": (16.6, 3.0),
+    "VDD": (7.6, 3.2),
+    "VSS": (16.6, 3.2),
 }
 MESH_ROWS = {      # net: (y centre, width), metal 4
-    "VSS": (0.6, 1.2),
+    "VSS": (0.75, 1.5),
     "VDD": (5.2, 1.2),
 }
-MESH_DROPS = {     # net: x of the drops from metal 4 to the pixel's metal 2
-    "VSS": (1.2,),
-    "VDD": (10.62,),
+MESH_DROPS = {     # net: drops from metal 4 to the pixel's metal 2, (x, y)
+    "VSS": ((1.2, 0.7),),           # 1.2 um clear of the C_S plate of the pixel below and to the right
+    "VDD": ((10.62, 5.2),),
 }
 
 # MIM CAPACITORS
@@ -633,13 +633,18 @@ def build():
 def mesh(canvas):
     for net, (x, width) in MESH_COLUMNS.items():
         canvas.box("m5", x - width / 2, 0, x + width / 2, CELL_HEIGHT)
+        # cuts alone, since the metal 4 row and the metal 5 column enclose them
         y = MESH_ROWS[net][0]
         for offset in (-0.8, 0.8):
-            canvas.via(x + offset, y, "m4", "m5")
+            canvas.centred("via4", x + offset, y, 0.8, 0.8)
     for net, (y, width) in MESH_ROWS.items():
         canvas.box("m4", 0, y - width / 2, CELL_WIDTH, y + width / 2)
-        for x in MESH_DROPS[net]:
-            canvas.via(x, y, "m2", "m4")
+        for x, drop_y in MESH_DROPS[net]:
+            canvas.via(x, drop_y, "m2", "m4")
+    # VSS's drop and its column's via to the bottom rail share one metal 2 pad
+    x, drop_y = MESH_DROPS["VSS"][0]
+    canvas.box("m2", x - PAD["m2"] / 2, ROW_LINES["VSS_BOTTOM"][1] - PAD["m2"] / 2,
+               x + PAD["m2"] / 2, drop_y)
 
 
 def capacitors(canvas):
