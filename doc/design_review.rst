@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed before any circuit existed, by working concrete cases
 through it at the worst corner. A second reading of the plan added cases P1 to
-P4, and a review of the first circuit added cases 13 to 18. Cases D1 to D5
-were found in the sign-off runs of the drawn pixel and of the calibration. Each row names the
-bench, row or test that would show the fault if it came back. A row marked
-pending is not built yet and stands in the pending list.
+P4, and a review of the first circuit added cases 13 to 18. Cases D1 to D6
+were found in the sign-off runs of the drawn pixel, of its array and of the
+calibration. Reviews of the drawn pixel, of the array plan and of a first
+VCAS regulator plan added cases 19 to 34. Each row names the bench, row or
+test that would show the fault if it came back. A row marked pending is not
+built yet and stands in the pending list.
 
 Review of the plan
 ------------------
@@ -303,3 +305,174 @@ Faults found on the drawn pixel
        ff_hot, within the 3% row but with less margin than the inverter
        threshold had at ss_cold.
      - ``inject`` bench, row ``inject_match``, at every corner
+   * - D6
+     - The pixel passed DRC alone, but its 2 by 2 array failed it: like
+       implants of two abutted rows stood 0.02 to 0.17 um apart across the
+       boundary, and a VSS drop's metal 3 pad stood 0.76 um from the C_S
+       plate of the pixel below.
+     - moderate
+     - Implants within their spacing of the top or bottom edge run to the
+       edge, and the one VSS drop sits 1.4 um from every neighbouring plate
+       (doc/notes/layout-array-abutment.md).
+     - ``signoff/array.toml``, group drc, on build/gds/array.gds
+
+Review of the drawn pixel
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - SEL was drawn as a column line, so every pixel of a column was
+       selected at once (two extracted pixels on one column, 64 avalanches
+       into one, read as 8.6 counts).
+     - critical
+     - SEL and INJ run along rows on metal 3 and RST_N on metal 1, the
+       column lines on metal 2. The layout script writes an abutted 2 by 2
+       array, matched in LVS against cells/array.spice, whose rows and
+       columns are separate nets.
+     - ``signoff/array.toml``: LVS, row ``array_count_error`` (each pixel
+       read through its own SEL), fault ``fault_array`` (SEL along the
+       column again, caught by LVS)
+   * - 20
+     - The drawn INJ line (0.14 um of metal 1, about 5 kOhm over 256
+       pixels) left the far half of a row uninjected (match 99.97%), and the
+       benches modelled 14 times less resistance.
+     - serious
+     - INJ is 1 um of metal 3 (266 Ohm over the row at ff_hot). Every row
+       and column line in the benches is the kit's metal resistor at the
+       drawn layer, width and length, with the extracted pixel's wiring
+       capacitance.
+     - ``inject`` bench at the far pixel of a drawn row (near pixel
+       printed), row ``inject_match``, every corner; ``lines`` bench
+   * - 21
+     - An avalanche 0.5 to 2 ns after a pulse removes a partial packet.
+     - serious
+     - Not built yet: the one-shot's hold-off, with the restorer off while
+       DET is below the trip (finding 29).
+     - pending ``pairs``
+   * - 22
+     - The model and the calibration treat an injected packet as a photon's,
+       although it is 2.2 to 2.6% smaller.
+     - moderate
+     - Not built yet: an injected step in the model and the ratio in the
+       calibration.
+     - pending ``injected_ratio``
+   * - 23
+     - The power-down row left out the bias generator's static current that
+       the pixel needs while it counts in power-down (50.7 nA with 512 uA on
+       VCAS, computed).
+     - moderate
+     - The power bench prints the generator's static current shared over
+       65,536 pixels, and the bench generator's VCAS branch is sized to the
+       share.
+     - ``power`` bench, row ``powerdown_with_bias`` at ff_hot
+   * - 24
+     - In a real readout sequence, wake took 889, 929 and 851 ns against
+       1 us, set by 255 select switches of W 35 um on COL.
+     - moderate
+     - The wake bench runs the readout sequence through the drawn SEL line,
+       and the select switch is smaller.
+     - ``wake`` bench, row ``wake``, every corner
+   * - 25
+     - The dead time is stated nowhere.
+     - low
+     - Not built yet: a random-arrival bench, the datasheet's counted rate
+       and the model's dead time.
+     - pending ``dead_time``
+
+Review of the array plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - A VCAS source within the power-down share (about 289 uA) holds one
+       bright column but not the whole array counting (VCAS fell to 0.2 V,
+       INL 28% at ff_hot).
+     - serious
+     - The bench generator's VCAS branch fits the share and holds the
+       bright column. A source for the whole array, or less charge an
+       event, is not built.
+     - row ``vcas_bright_column``; pending ``array_vcas_source``
+   * - 27
+     - The supply budget left out the event current; the landed 0.32 um
+       supply column dropped about 74 mV at the far pixel.
+     - serious
+     - VDD and VSS form a mesh of 3.2 um metal 5 columns and metal 4 rows,
+       fed from all four sides.
+     - ``mesh`` bench, row ``supply_mesh_drop`` (2 mV at 1 Mcount/s,
+       10 Mcount/s printed); ``count`` bench's far pixel on its drawn
+       supply column
+   * - 28
+     - The metal 1 row lines did not fit the landed cell, and a 0.15 um SEL
+       settled in 171 to 217 ns.
+     - serious
+     - SEL (1.5 um) and INJ (1 um) on metal 3 in the band under C_D, with
+       the cell's pitch unchanged.
+     - ``rowlines`` bench, rows ``select_row_settle`` and
+       ``reset_row_settle``; ``wake`` bench through the drawn SEL line
+   * - 29
+     - During the proposed hold-off the restorer is on, and with the quench
+       PMOS it pushes 31.0 to 31.4 uA into an ignored avalanche.
+     - serious
+     - Not built yet, with finding 21.
+     - pending ``pairs``
+
+Review of the VCAS regulator plan
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - When pixels fire within one pulse of each other, the cascode gates'
+       charge dips VCAS inside the pulse (1.3%, 12.8% and 68% short with
+       1%, 10% and all of the array firing, tt, extracted).
+     - critical
+     - Not built yet: the fix in the pixel, with its plan reviewed first.
+     - pending ``flash``
+   * - 31
+     - An NMOS pass device from VDD cannot reach the VCAS target at ss_cold.
+     - critical (for that plan)
+     - No regulator is built; a source that is needed gets a PMOS pass
+       device.
+     - pending ``array_vcas_source``
+   * - 32
+     - A loop with 250 uA of static current has about 33 kHz of bandwidth,
+       so VCAS drops for microseconds at a dark-to-lit step.
+     - serious
+     - No regulator is built; settled and transient rows come with it.
+     - pending ``array_vcas_source``
+   * - 33
+     - The charge an event is 27.8, 33.4 and 22.8 fC at tt, ss_cold and
+       ff_hot, not 23 fC.
+     - serious
+     - The README's array requirements give the per-corner charge.
+     - ``count`` bench's ``pixel_draw_na`` at every corner
+   * - 34
+     - A 1 um, 5.4 mm VCAS column line alone drops 22 to 26 mV at the far
+       pixel of a bright column.
+     - serious
+     - The benches use the drawn 1 um, 5376 um line; feeding it from both
+       ends or a 3 um line comes with the VCAS source.
+     - row ``vcas_bright_column``; pending ``array_vcas_source``

@@ -14,7 +14,10 @@ committed, and doc/pixel_layout.png is written from it by layout/plot.py
 
 ## Floorplan
 
-The cell is 22.0 um by 21.0 um (462 um2), against an aim of 20 um by 20 um.
+The cell is 22.0 um by 21.0 um (462 um2; 465 um2 in the LVS report, which
+counts the shapes past the boundary), against an aim of 20 um by 20 um. Its
+lines, the supply mesh included, fit the landed pitch, so the array lines
+did not grow it.
 Mdis has a 20 um channel, so one side of the cell is at least 20.9 um with its
 contacts. We put it, with its dummies, along the left edge with its channel
 running up the cell.
@@ -107,33 +110,93 @@ build/extracted/pixel.spice):
 Each of these nodes returns to its level after the event, so none leaves a net
 charge on STORE. STORE's total wiring is 3.8 fF, 2.6 fF of it to VSS.
 
-## Ports
+## Lines and ports
 
-Column lines run down a column of pixels on metal 2, and row lines run along a
-row on metal 1. Every one crosses the cell from edge to edge, so pixels abut
-into an array. VCAS is 1 um wide (`VCAS_WIDTH`), because a column whose
-every pixel counts draws about 50 uA on it. The other bias and logic columns are
-0.2 um wide (`LINE_WIDTH`).
+Every line crosses the cell from edge to edge, so that pixels abut into an
+array of 256 by 256 at the drawn pitch (a row is 5632 um and a column
+5376 um). Row lines run along x and column lines along y, and no line crosses
+the cell in the other direction. SEL and INJ use the band under C_D, where
+metal 3 is free from y 0 to 6.1 um, and RST_N keeps its metal 1 track at the
+top edge. The column lines stay on metal 2. COL and VQ are 0.5 um wide, since
+COL carries the follower's 5 uA to the column source and VQ the SPAD recharge
+of the whole column. VCAS is 1 um wide for a bright column's event charge.
 
-| Port | Layer | Runs | Position |
-|---|---|---|---|
-| VSS | metal 1, metal 2 | rows at both edges, and a column | rows at y 0.28 and 20.72, column at x 1.2 |
-| VDD | metal 2 | column | x 10.62 |
-| VQ | metal 2 | column | x 18.4 |
-| VPW | metal 2 | column | x 0.6 |
-| VDIS | metal 2 | column | x 2.405 |
-| VCAS | metal 2 | column, 1 um wide | x 3.3 |
-| SEL | metal 2 | column | x 12.0 |
-| COL | metal 2 | column | x 17.35 |
-| VQB | metal 2 | column | x 19.96 |
-| INJ | metal 1 | row | y 0.78 |
-| RST_N | metal 1 | row | y 20.22 |
-| SPAD | metal 1 | inside the cell | y 5.8, x 15.1 to 20.0 |
+| Line | Runs | Layer | Width | Position | R over 256 pixels, tt / ss_cold / ff_hot | C over 256 pixels |
+|---|---|---|---|---|---|---|
+| SEL | row | metal 3 | 1.5 um | y 3.45 | 176 / 162 / 180 Ohm | 3.6 pF of wiring, plus the select gates |
+| INJ | row | metal 3 | 1.0 um | y 1.8 | 266 / 252 / 267 Ohm | 2.3 pF of wiring, plus the Minj gates |
+| RST_N | row | metal 1 | 0.14 um | y 20.22 | 6.9 / 8.4 / 5.9 kOhm | 1.2 pF of wiring, plus the reset gates |
+| COL | column | metal 2 | 0.5 um | x 17.35 | 1.45 / 1.38 / 1.44 kOhm | 2.2 pF of wiring |
+| VCAS | column | metal 2 | 1.0 um | x 3.3 | 694 / 645 / 711 Ohm | 1.7 pF of wiring |
+| VQ | column | metal 2 | 0.5 um | x 18.4 | 1.45 / 1.38 / 1.44 kOhm | 2.2 pF of wiring |
+| VPW | column | metal 2 | 0.2 um | x 0.6 | 4.1 / 4.4 / 3.8 kOhm | 1.4 pF of wiring |
+| VDIS | column | metal 2 | 0.2 um | x 2.405 | 4.1 / 4.4 / 3.8 kOhm | 1.9 pF of wiring |
+| VQB | column | metal 2 | 0.2 um | x 19.96 | 4.1 / 4.4 / 3.8 kOhm | 1.2 pF of wiring |
+| VDD | mesh | metal 5 column, metal 4 row | 3.2 um, 1.2 um | x 7.6, y 5.2 | 45.7 Ohm a metal 5 column at ff_hot | |
+| VSS | mesh | metal 5 column, metal 4 row | 3.2 um, 1.5 um | x 16.6, y 0.75 | 45.7 Ohm a metal 5 column at ff_hot | |
 
-Column pins are labelled at the bottom edge and row pins at the left edge.
-SPAD is a port on metal for the SPAD's cathode, which is not drawn. STORE and
-PULSE carry labels in the top cell, so benches can probe them even under a
-layout fault.
+The resistances are the kit's metal resistors at the drawn width and length
+(`signoff sim signoff/noatally.toml lines --corner tt,ss_cold,ff_hot --samples 0`).
+Metal 1 is most resistive at ss_cold, where its narrow width loses most to
+the kit's width bias. The capacitances are 256 times one extracted pixel's
+wiring capacitance on the net, couplings included (`signoff extract
+signoff/pixel.toml pixel`, the `Cw` lines of build/extracted/pixel.spice).
+The benches build their lines from the same layer, width and length.
+
+The row lines settle well inside their budgets
+(`signoff sim signoff/noatally.toml rowlines --corner tt,ss_cold,ff_hot --samples 0`,
+eight sky130_fd_sc_hd__buf_16 on SEL and one on RST_N at the near end):
+
+| Row line, far pixel | Row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| SEL within 95% of its swing | 30 ns | 9.6 ns | 10.1 ns | 9.6 ns |
+| RST_N within 5% of VSS | 20 ns | 15.9 ns | 18.8 ns | 13.7 ns |
+
+SEL crosses the frontend and the one-shot's input stage on metal 3. Its
+largest couplings to nodes that move at an event are 0.59 fF to busy,
+0.25 fF to DET and 0.11 fF to the delay node, so a select edge during a
+pulse moves the delay node by about 6 mV.
+
+### Supply mesh
+
+VDD and VSS each have a 3.2 um metal 5 column and a metal 4 row in every
+pixel, joined by two via4 cuts where they cross, so the abutted cells form a
+mesh that the array's ring feeds from all four sides. The metal 4 rows lie in
+the band under C_D outside the metal 3 row lines, and each drops through
+via3 and via2 to the pixel's own metal 2 supply (VDD at x 10.62 um, y 5.2 um
+and VSS at x 1.2 um, y 0.7 um). The VSS column lies over C_S, where it also
+shields STORE's strap from above.
+
+The mesh bench (`signoff sim signoff/noatally.toml mesh`) first runs one
+extracted pixel at the corner to find its VDD and VSS currents idle, counting
+at 1 Mcount/s and selected. It then solves the drawn mesh of the whole array
+with every pixel drawing that current and the middle row selected (the
+follower's 5 uA in every column), with the kit's metal 4 and metal 5
+resistors at the corner. The row supply_mesh_drop holds the worst pixel's
+VDD drop or VSS rise within 2 mV at 1 Mcount/s; the same figures at
+10 Mcount/s are printed. The README gives the figures of the last sign-off
+run.
+
+### Ports
+
+Column pins are labelled at the bottom edge and row pins at the left edge,
+each on its line's layer. SPAD is a port on metal 1 for the SPAD's cathode,
+which is not drawn (y 5.8, x 15.1 to 20.0). STORE and PULSE carry labels in
+the top cell, so benches can probe them even under a layout fault.
+
+## Array
+
+layout/pixel.py also writes build/gds/array.gds, a 2 by 2 array of abutted
+pixel instances at the pitch of the boundary layer (pixel (r, c) at
+x = 22.0 c um, y = 21.0 r um, row 0 at the bottom), with no routing of its
+own. The pixel cell in that file carries no labels, and the array's top cell
+names every port once: VDD and VSS, SEL, RST_N and INJ with the row's index
+(SEL0, SEL1), the column lines with the column's (COL0, VCAS1), and SPAD,
+STORE and PULSE with both (SPAD10 is row 1, column 0). cells/array.spice,
+written by hand, is its schematic, with every row's and column's lines as
+separate nets. A line drawn the wrong way, or a merge that happens only at
+abutment, then shows as an LVS mismatch, which one pixel alone cannot show.
+doc/array_layout.png shows the array's metals and the cell boundaries.
 
 ## Checks
 
