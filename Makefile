@@ -22,6 +22,7 @@ bench: setup layout build/burst.vvp
 signoff: setup layout build/burst.vvp
 	signoff run $(CONFIG)
 	signoff run signoff/pixel.toml
+	signoff run signoff/array.toml
 
 # CROSSINGS OF THE RANGES, outside CI
 # One run of each block's shortest bench at each added corner, every log kept.
@@ -112,3 +113,9 @@ model: setup layout
 
 model-cases:
 	$(PYTHON) tests/cases/make_model_cases.py
+
+# ARRAY BENCH CASES
+.PHONY: array-cases
+
+array-cases:
+	$(PYTHON) tests/cases/make_array_cases.py

@@ -44,6 +44,7 @@ capacitor rather than on the absolute current or the mobility.
 | follower | cells/follower.spice | Source follower and select switch |
 | colload | cells/colload.spice | Column current source with power-down, one per column |
 | pixel | cells/pixel.spice | The five pixel blocks wired together |
+| array | cells/array.spice | Four pixels in 2 rows and 2 columns, matched against the abutted drawing in LVS |
 | burst | rtl/burst.sv | Injection burst generator, through the stock OpenROAD flow (flow/run.py) |
 | pixel_model | rtl/pixel_model.sv | Real-number model: step against level, reset level, droop, follower, column settling |
 | calibrate | noatally/calibrate.py | The tester's per-pixel gain and offset calibration (doc/calibration.md) |
@@ -162,7 +163,11 @@ it, and the figures above assume the following.
 
 The select edge moves STORE by 10 to 15 mV through the follower's gate-source
 capacitance, with no loss of charge. Read COL with SEL held high, pulse RST_N,
-and read COL again in the same select window. The difference is the count.
+and read COL again in the same select window. The difference is the count
+times the step plus an offset of 1.1 to 1.4 counts over the corners, because
+the reset inside the window removes the select edge's settled kick from the
+second sample only. The tester's calibration takes the offset out with the
+rest of each pixel's offset.
 
 ## Pins
 
