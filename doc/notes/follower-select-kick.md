@@ -10,4 +10,4 @@ While SEL is low the follower's source node has no load, so Msf charges it up to
 
 ## Fix
 
-None in the circuit for now. The charge on STORE is unchanged and the kick is common to the signal and reset samples of a correlated double sample taken with SEL held high, so the readout procedure reads COL, pulses RST_N, and reads COL again within one select window. The power bench's counting_in_pd row measures the mean step across the whole frame, recovery included.
+None in the circuit for now. The charge on STORE is unchanged, so the readout procedure reads COL, pulses RST_N, and reads COL again within one select window. The kick is common to the signal sample and to a level read before the select edge, but the reset inside the window removes it from the second sample, so the difference carries it as an offset of about 1.1 to 1.4 counts (see Readout offset from the select kick), which the tester's per-pixel offset takes out. The power bench's counting_in_pd row measures the mean step across the whole frame, recovery included.
