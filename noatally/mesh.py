@@ -19,7 +19,10 @@ LAYOUT = ROOT / "layout" / "pixel.py"
 
 ROWS = 256
 COLUMNS = 256
-RATES = {"": 1, "_10m": 10}   # figure suffix: events a microsecond in every pixel
+# figure suffix: events a microsecond in every pixel, more in the middle
+# column alone, and whether the middle row is selected
+CASES = {"": (1, 0, 1), "_10m": (10, 0, 1), "_bright": (0, 10, 0)}
+BRIGHT_RATE = 10
 ROW_LAYER = "m4"
 COLUMN_LAYER = "m5"
 CURRENTS = ("vdd_idle", "vdd_counting", "vdd_selected", "vss_idle", "vss_counting", "vss_selected")
@@ -82,9 +85,10 @@ def netlist(nets, pitch_x, pitch_y, rows=ROWS, columns=COLUMNS):
     Metal 5 joins each pixel to the one above and metal 4 to the one beside,
     each as the kit's metal resistor with the drawn width and one pitch of
     length, so the corner's sheet resistance and temperature apply. The ring
-    is one pitch beyond the edge pixels. The selected row is the middle one.
+    is one pitch beyond the edge pixels. The selected row and the bright
+    column are the middle ones.
     """
-    selected_row = rows // 2
+    selected_row, bright_column = rows // 2, columns // 2
     lines = []
     for net in nets:
         tag = net.name.lower()
@@ -107,19 +111,22 @@ def netlist(nets, pitch_x, pitch_y, rows=ROWS, columns=COLUMNS):
                     lines.append(f"Rx{tag}_{row}_ring {ring} {here} {along_x}")
                 if row == 0:
                     lines.append(f"Ry{tag}_ring_{column} {ring} {here} {along_y}")
-                base = net.idle + (net.selected if row == selected_row else 0.0)
+                selected = net.selected if row == selected_row else 0.0
+                rate = "rate + bright" if column == bright_column else "rate"
                 # VDD's load leaves its node, VSS's enters it
                 ends = f"{here} 0" if net.name == "VDD" else f"0 {here}"
-                lines.append(f"I{tag}_{row}_{column} {ends} {{{base:.6e} + rate*{net.event:.6e}}}")
+                lines.append(f"I{tag}_{row}_{column} {ends} "
+                             f"{{{net.idle:.6e} + select*{selected:.6e} + ({rate})*{net.event:.6e}}}")
     return "\n".join(lines)
 
 
 def mesh_deck(nets, pitch_x, pitch_y, header):
     lines = ["mesh: VDD and VSS of the whole array", f".include {header}", ".options klu",
-             ".param rate = 1", netlist(nets, pitch_x, pitch_y), ".control", "set num_threads=1",
-             "set filetype=ascii"]
-    for suffix, rate in RATES.items():
-        lines += [f"alterparam rate = {rate}", "reset", "op", f"write mesh{suffix}.raw all"]
+             ".param rate = 1 bright = 0 select = 1", netlist(nets, pitch_x, pitch_y), ".control",
+             "set num_threads=1", "set filetype=ascii"]
+    for suffix, (rate, bright, select) in CASES.items():
+        lines += [f"alterparam rate = {rate}", f"alterparam bright = {bright}",
+                  f"alterparam select = {select}", "reset", "op", f"write mesh{suffix}.raw all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -165,7 +172,7 @@ def bench(folder):
 
     pitch_x, pitch_y, columns, rows = drawing()
     nets = supply_nets(currents, columns, rows)
-    for suffix in RATES:
+    for suffix in CASES:
         path = folder / f"mesh{suffix}.raw"
         if path.exists():
             path.unlink()
@@ -176,12 +183,20 @@ def bench(folder):
         figures[f"{net.name.lower()}_idle_na"] = net.idle * 1e9
         figures[f"{net.name.lower()}_event_na"] = net.event * 1e9
     figures["vdd_follower_ua"] = nets[0].selected * 1e6
-    for suffix in RATES:
+    for suffix in CASES:
         levels = read_raw(folder / f"mesh{suffix}.raw")
         drops = {net.name: worst(levels, net.name.lower(), ROWS * COLUMNS) for net in nets}
         figures[f"vdd_drop{suffix}_mv"] = drops["VDD"] * 1e3
         figures[f"vss_rise{suffix}_mv"] = drops["VSS"] * 1e3
         figures[f"supply_drop{suffix}_mv"] = max(drops.values()) * 1e3
+
+    # A bench that draws a bright column's other pixels at one node, half
+    # their current there, sees the mesh's rise through this resistance.
+    for net in nets:
+        tag = net.name.lower()
+        rise = figures[f"{'vdd_drop' if net.name == 'VDD' else 'vss_rise'}_bright_mv"] * 1e-3
+        half_column = (ROWS - 1) / 2 * (net.idle + BRIGHT_RATE * net.event)
+        figures[f"{tag}_bright_ohm"] = rise / half_column
     return figures
 
 

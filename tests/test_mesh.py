@@ -60,11 +60,18 @@ def test_three_by_three_mesh_has_every_segment_and_load():
 def test_follower_current_only_in_the_middle_row_and_vss_enters_its_node():
     nets = mesh.supply_nets(mesh.parse_currents(LOG), COLUMNS, ROWS)
     text = mesh.netlist(nets, 22.0, 21.0, rows=3, columns=3)
-    middle = re.search(r"^Ivdd_1_0 vdd_1_0 0 \{(\S+) \+", text, re.MULTILINE)
-    edge = re.search(r"^Ivdd_0_0 vdd_0_0 0 \{(\S+) \+", text, re.MULTILINE)
-    assert float(middle.group(1)) == pytest.approx(4.1e-8 + 5.059e-6)
-    assert float(edge.group(1)) == pytest.approx(4.1e-8)
+    middle = re.search(r"^Ivdd_1_0 vdd_1_0 0 \{\S+ \+ select\*(\S+) \+", text, re.MULTILINE)
+    edge = re.search(r"^Ivdd_0_0 vdd_0_0 0 \{\S+ \+ select\*(\S+) \+", text, re.MULTILINE)
+    assert float(middle.group(1)) == pytest.approx(5.059e-6)
+    assert float(edge.group(1)) == 0.0
     assert re.search(r"^Ivss_2_2 0 vss_2_2 ", text, re.MULTILINE)
+
+
+def test_only_the_middle_column_takes_the_bright_rate():
+    nets = mesh.supply_nets(mesh.parse_currents(LOG), COLUMNS, ROWS)
+    text = mesh.netlist(nets, 22.0, 21.0, rows=3, columns=3)
+    bright = [line.split()[0] for line in text.splitlines() if "(rate + bright)" in line]
+    assert sorted(bright) == sorted(f"I{tag}_{row}_1" for tag in ("vdd", "vss") for row in range(3))
 
 
 # SOLUTION
