@@ -19,7 +19,7 @@ Rvq drive vq sky130_fd_pr__res_generic_m2 w=0.5 l=5376
 Vvq vq 0 0
 Rbias drive bias sky130_fd_pr__res_generic_m2 w=0.2 l=5376
 Vbias bias 0 0
-Rvdd drive vdd_column sky130_fd_pr__res_generic_m5 w=3.2 l=5376
+Rvdd drive vdd_column sky130_fd_pr__res_generic_m5 w=8.4 l=5376
 Vvdd vdd_column 0 0
 
 .control

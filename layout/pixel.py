@@ -566,8 +566,8 @@ COLUMN_LINES = {   # net: (x centre, width)
 # sides. The metal 4 rows sit in the free band under C_D, outside the metal 3
 # row lines, where each drops to its pixel's own supply.
 MESH_COLUMNS = {   # net: (x centre, width), metal 5
-    "VDD": (7.6, 3.2),
-    "VSS": (16.6, 3.2),
+    "VDD": (5.2, 8.4),              # a row-wide injection returns through the columns alone
+    "VSS": (15.2, 8.4),
 }
 MESH_ROWS = {      # net: (y centre, width), metal 4
     "VSS": (0.75, 1.5),
@@ -635,7 +635,7 @@ def mesh(canvas):
         canvas.box("m5", x - width / 2, 0, x + width / 2, CELL_HEIGHT)
         # cuts alone, since the metal 4 row and the metal 5 column enclose them
         y = MESH_ROWS[net][0]
-        for offset in (-0.8, 0.8):
+        for offset in (-2.4, -0.8, 0.8, 2.4):
             canvas.centred("via4", x + offset, y, 0.8, 0.8)
     for net, (y, width) in MESH_ROWS.items():
         canvas.box("m4", 0, y - width / 2, CELL_WIDTH, y + width / 2)
