@@ -1,4 +1,4 @@
-.subckt biasgen VQ VDD VSS VQB VPW VDIS VCAS VBN pw_trim=0
+.subckt biasgen VQ VDD VSS VQB VPW VDIS VCAS VBN VQ_ARRAY VDD_ARRAY pw_trim=0
 
 .param iref = 0.5u
 
@@ -88,22 +88,22 @@ XNw10 gpw gpw VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps
 * Extra diode current for the zero-width extrapolation runs; zero otherwise
 Ipwtrim VDD gpw {10*pw_trim}
 
-* VCAS, 1024 UNITS INTO 12800 CASCODE REPLICAS ON AN LVT DIODE
+* VCAS, 578 UNITS INTO 7225 CASCODE REPLICAS ON AN LVT DIODE
 * The pixel's tail node sits at this diode's voltage, 0.27 V at ff_hot to 0.44 V
 * at ss_cold, enough for Mdis to stay saturated.
-* VCAS also charges the cascode gates, about 20 fC a pixel at each event, and a
-* diode only sinks. The branch runs at 512 uA, at the pixel cascode's current
-* density, so that a column whose every pixel counts at 10 Mcount/s (50 uA)
-* takes a tenth of it. At 128 uA that column moved the far pixel's step by
-* 1.96% at ff_hot, and at 320 uA by 0.92%. The m= copies share one mismatch
-* draw, which here only moves VCAS for the whole array.
-XPc1 gcas pref VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1024
-XNc1 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=2560
-XNc2 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=2560
-XNc3 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=2560
-XNc4 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=2560
-XNc5 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=2560
-XNct ctail ctail VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6 m=1024
+* VCAS also charges the cascode gates, 23 to 33 fC a pixel at each event, and a
+* diode only sinks. The branch runs at 289 uA, the power-down share of 5 nA a
+* pixel less the other branches' 39 uA, at the pixel cascode's current density.
+* A column whose every pixel counts at 10 Mcount/s takes 70 to 85 uA of it.
+* The m= copies share one mismatch draw, which here only moves VCAS for the
+* whole array.
+XPc1 gcas pref VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=578
+XNc1 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=1445
+XNc2 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=1445
+XNc3 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=1445
+XNc4 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=1445
+XNc5 gcas gcas ctail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=1445
+XNct ctail ctail VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6 m=578
 
 * VQB, REPLICA OF THE QUENCH PMOS AT ABOUT 10 UA
 XPq1 gqn pref VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -150,50 +150,68 @@ Rlbn gbn VBN sky130_fd_pr__res_generic_m1 w=0.14 l=2560
 
 * EDGE BUS
 * Each pixel line runs down its own column from a bus along the array edge, so
-* only the bus sees a whole row. The bus is 2.56 mm of 10 um met3 with its
+* only the bus sees a whole row. The bus is 5.63 mm of 10 um met3 with its
 * decoupling at the far end. VCAS and VPW need 1 nF each, because the row's
 * charge stays on the bus for the rest of the pulse and moves the packet.
-Rbus_qb gqb bus_qb sky130_fd_pr__res_generic_m3 w=10 l=2560
-Rbus_pw gpw bus_pw sky130_fd_pr__res_generic_m3 w=10 l=2560
-Rbus_dis gdis bus_dis sky130_fd_pr__res_generic_m3 w=10 l=2560
-Rbus_cas gcas bus_cas sky130_fd_pr__res_generic_m3 w=10 l=2560
+Rbus_qb gqb bus_qb sky130_fd_pr__res_generic_m3 w=10 l=5632
+Rbus_pw gpw bus_pw sky130_fd_pr__res_generic_m3 w=10 l=5632
+Rbus_dis gdis bus_dis sky130_fd_pr__res_generic_m3 w=10 l=5632
+Rbus_cas gcas bus_cas sky130_fd_pr__res_generic_m3 w=10 l=5632
 XCbus_qb bus_qb VSS sky130_fd_pr__cap_mim_m3_1 w=224 l=224
 XCbus_pw bus_pw VSS sky130_fd_pr__cap_mim_m3_1 w=707 l=707
 XCbus_dis bus_dis VSS sky130_fd_pr__cap_mim_m3_1 w=224 l=224
 XCbus_cas bus_cas VSS sky130_fd_pr__cap_mim_m3_1 w=707 l=707
 
 * COLUMN OF THE PIXEL UNDER TEST
-* 2.56 mm of 0.14 um met1 with its wire capacitance, then the column's other
-* 255 pixels, lumped at the pixel under test. Their bias-pin devices are the
-* pixel's own (Mdis and the idle cascode on VCAS, the VPW device idle in triode,
-* the quench PMOS), so the lines carry the real gate load.
-Rlqb bus_qb VQB sky130_fd_pr__res_generic_m1 w=0.14 l=2560
-Rlpw bus_pw VPW sky130_fd_pr__res_generic_m1 w=0.14 l=2560
-Rldis bus_dis VDIS sky130_fd_pr__res_generic_m1 w=0.14 l=2560
-Rlcas bus_cas VCAS sky130_fd_pr__res_generic_m1 w=1 l=2560 $ 1 um, since a column whose every pixel counts draws about 50 uA from it
-Cload_qb VQB VSS 0.5p $ wire estimate
-Cload_pw VPW VSS 0.5p $ wire estimate
-Cload_dis VDIS VSS 0.5p $ wire estimate
-Cload_cas VCAS VSS 1p $ wire and gate-driver junction estimate
-XLcol_dis col_tail VDIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=255
-XLcol_cas VDD VCAS col_tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=255
-XLcol_pw VSS VPW VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=255
-XLcol_qb VQ VQB VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21 m=255
+Xcolumn bus_qb bus_pw bus_dis bus_cas VQB VPW VDIS VCAS VQ_ARRAY VDD_ARRAY VSS biascolumn
 
 * OTHER 255 COLUMNS OF THE ROW
-* One lumped line, 255 column lines in parallel, with their 65280 pixels'
-* bias-pin devices lumped at its far end. The inject bench draws the rest of
-* the row's charge there, at rest_qb to rest_cas.
-Rrest_qb bus_qb rest_qb sky130_fd_pr__res_generic_m1 w=35.7 l=2560
-Rrest_pw bus_pw rest_pw sky130_fd_pr__res_generic_m1 w=35.7 l=2560
-Rrest_dis bus_dis rest_dis sky130_fd_pr__res_generic_m1 w=35.7 l=2560
-Rrest_cas bus_cas rest_cas sky130_fd_pr__res_generic_m1 w=35.7 l=2560
-Crest_qb rest_qb VSS 128p $ wire estimate
-Crest_pw rest_pw VSS 128p $ wire estimate
-Crest_dis rest_dis VSS 128p $ wire estimate
-Crest_cas rest_cas VSS 255p $ wire and gate-driver junction estimate
+* The 255 drawn column lines in parallel, with their 65280 pixels' bias-pin
+* devices lumped at the far end and their wire capacitance, 65280 times the
+* extracted pixel's, split half at each end. The inject bench draws the rest
+* of the row's charge there, at rest_qb to rest_cas.
+Rrest_qb bus_qb rest_qb sky130_fd_pr__res_generic_m2 w=0.2 l=5376 m=255 $ VQB, 255 lines of met2 0.2 um, 256 x 21.0 um
+Rrest_pw bus_pw rest_pw sky130_fd_pr__res_generic_m2 w=0.2 l=5376 m=255 $ VPW, 255 lines of met2 0.2 um, 256 x 21.0 um
+Rrest_dis bus_dis rest_dis sky130_fd_pr__res_generic_m2 w=0.2 l=5376 m=255 $ VDIS, 255 lines of met2 0.2 um, 256 x 21.0 um
+Rrest_cas bus_cas rest_cas sky130_fd_pr__res_generic_m2 w=1 l=5376 m=255 $ VCAS, 255 lines of met2 1.0 um, 256 x 21.0 um
+Crest_qb_near bus_qb VSS 144.6p $ VQB, half of 65280 x 4.431 fF
+Crest_qb_far rest_qb VSS 144.6p $ VQB, half of 65280 x 4.431 fF
+Crest_pw_near bus_pw VSS 153.6p $ VPW, half of 65280 x 4.707 fF
+Crest_pw_far rest_pw VSS 153.6p $ VPW, half of 65280 x 4.707 fF
+Crest_dis_near bus_dis VSS 231.8p $ VDIS, half of 65280 x 7.101 fF
+Crest_dis_far rest_dis VSS 231.8p $ VDIS, half of 65280 x 7.101 fF
+Crest_cas_near bus_cas VSS 197.9p $ VCAS, half of 65280 x 6.062 fF
+Crest_cas_far rest_cas VSS 197.9p $ VCAS, half of 65280 x 6.062 fF
 XLrest_dis rest_tail rest_dis VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=65280
-XLrest_cas VDD rest_cas rest_tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=65280
+XLrest_cas VDD_ARRAY rest_cas rest_tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=65280
 XLrest_pw VSS rest_pw VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=65280
-XLrest_qb VQ rest_qb VQ VQ sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21 m=65280
+XLrest_qb VQ_ARRAY rest_qb VQ_ARRAY VQ_ARRAY sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21 m=65280
+.ends
+
+.subckt biascolumn BUS_QB BUS_PW BUS_DIS BUS_CAS VQB VPW VDIS VCAS VQ_ARRAY VDD_ARRAY VSS
+
+* COLUMN LINES
+* The drawn met2 column lines, 256 pixels of 21.0 um, from the edge bus to a
+* pixel at the far end, with the column's other 255 pixels lumped there. Their
+* wire capacitance is the net's wiring in one extracted pixel (the Cw
+* capacitors of the pixel's extraction) times 255, split half at each end of
+* the line. Their bias-pin devices are the pixel's own (Mdis and the idle
+* cascode on VCAS, the VPW device idle in triode, the quench PMOS), so the
+* lines carry the real gate load.
+Rlqb BUS_QB VQB sky130_fd_pr__res_generic_m2 w=0.2 l=5376 $ VQB, met2 0.2 um, 256 x 21.0 um
+Rlpw BUS_PW VPW sky130_fd_pr__res_generic_m2 w=0.2 l=5376 $ VPW, met2 0.2 um, 256 x 21.0 um
+Rldis BUS_DIS VDIS sky130_fd_pr__res_generic_m2 w=0.2 l=5376 $ VDIS, met2 0.2 um, 256 x 21.0 um
+Rlcas BUS_CAS VCAS sky130_fd_pr__res_generic_m2 w=1 l=5376 $ VCAS, met2 1.0 um, 256 x 21.0 um
+Cline_qb_near BUS_QB VSS 565f $ VQB, half of 255 x 4.431 fF
+Cline_qb_far VQB VSS 565f $ VQB, half of 255 x 4.431 fF
+Cline_pw_near BUS_PW VSS 600f $ VPW, half of 255 x 4.707 fF
+Cline_pw_far VPW VSS 600f $ VPW, half of 255 x 4.707 fF
+Cline_dis_near BUS_DIS VSS 905f $ VDIS, half of 255 x 7.101 fF
+Cline_dis_far VDIS VSS 905f $ VDIS, half of 255 x 7.101 fF
+Cline_cas_near BUS_CAS VSS 773f $ VCAS, half of 255 x 6.062 fF
+Cline_cas_far VCAS VSS 773f $ VCAS, half of 255 x 6.062 fF
+XLcol_dis col_tail VDIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=255
+XLcol_cas VDD_ARRAY VCAS col_tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=3 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=255
+XLcol_pw VSS VPW VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=255
+XLcol_qb VQ_ARRAY VQB VQ_ARRAY VQ_ARRAY sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21 m=255
 .ends

@@ -1,4 +1,4 @@
-.subckt injdrive TEST_EN RST_N INJ BUSY VDD VSS params: burst_count=16 minj_w=10 minj_l=0.5
+.subckt injdrive TEST_EN RST_N INJ_NEAR INJ BUSY VDD VSS params: burst_count=16 minj_w=10 minj_l=0.5
 
 * TESTER CLOCK
 * The oscillator's control is tied to VDD and its table is flat, so the clock stays at 100 MHz at every corner.
@@ -33,39 +33,43 @@ Aoutputs [inj_d busy_d] [inj_logic BUSY] output_bridge
 
 * ROW DRIVER
 * Four buffers in parallel, since the row carries 256 Minj gates, about 6 pF, and one buf_16 rises in 7 ns at ss_cold.
-Xdriver1 inj_logic VSS VSS VDD VDD row_start sky130_fd_sc_hd__buf_16
-Xdriver2 inj_logic VSS VSS VDD VDD row_start sky130_fd_sc_hd__buf_16
-Xdriver3 inj_logic VSS VSS VDD VDD row_start sky130_fd_sc_hd__buf_16
-Xdriver4 inj_logic VSS VSS VDD VDD row_start sky130_fd_sc_hd__buf_16
+Xdriver1 inj_logic VSS VSS VDD VDD INJ_NEAR sky130_fd_sc_hd__buf_16
+Xdriver2 inj_logic VSS VSS VDD VDD INJ_NEAR sky130_fd_sc_hd__buf_16
+Xdriver3 inj_logic VSS VSS VDD VDD INJ_NEAR sky130_fd_sc_hd__buf_16
+Xdriver4 inj_logic VSS VSS VDD VDD INJ_NEAR sky130_fd_sc_hd__buf_16
 
 * ROW WIRE
-* Eight sections of 32 pixels at 10 um pitch on 1 um met2. Each section carries its wire
-* capacitance estimate and the Minj gates of the other pixels, with drain and source at VSS,
-* which is the largest gate load a pixel can present.
-Rrow1 row_start row1 sky130_fd_pr__res_generic_m2 w=1 l=320
-Cwire_row1 row1 VSS 64f $ wire estimate, 0.2 fF/um
-Xload1 VSS row1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=32
-Rrow2 row1 row2 sky130_fd_pr__res_generic_m2 w=1 l=320
-Cwire_row2 row2 VSS 64f $ wire estimate, 0.2 fF/um
-Xload2 VSS row2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=32
-Rrow3 row2 row3 sky130_fd_pr__res_generic_m2 w=1 l=320
-Cwire_row3 row3 VSS 64f $ wire estimate, 0.2 fF/um
-Xload3 VSS row3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=32
-Rrow4 row3 row4 sky130_fd_pr__res_generic_m2 w=1 l=320
-Cwire_row4 row4 VSS 64f $ wire estimate, 0.2 fF/um
-Xload4 VSS row4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=32
-Rrow5 row4 row5 sky130_fd_pr__res_generic_m2 w=1 l=320
-Cwire_row5 row5 VSS 64f $ wire estimate, 0.2 fF/um
-Xload5 VSS row5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=32
-Rrow6 row5 row6 sky130_fd_pr__res_generic_m2 w=1 l=320
-Cwire_row6 row6 VSS 64f $ wire estimate, 0.2 fF/um
-Xload6 VSS row6 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=32
-Rrow7 row6 row7 sky130_fd_pr__res_generic_m2 w=1 l=320
-Cwire_row7 row7 VSS 64f $ wire estimate, 0.2 fF/um
-Xload7 VSS row7 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=32
-Rrow8 row7 INJ sky130_fd_pr__res_generic_m2 w=1 l=320
-Cwire_row8 INJ VSS 64f $ wire estimate, 0.2 fF/um
-Xload8 VSS INJ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=31
+* The drawn met3 row line, 256 pixels of 22.0 um, in eight sections of 32
+* pixels, each with its wire capacitance and the Minj gates of its pixels at
+* its far end. The near pixel sits at the driver and the pixel under test at
+* the far end of the row; their own wiring and gates are in the pixel. A gate
+* with drain and source at VSS is the largest load a pixel can present. The
+* wiring of 5.474 fF a pixel comes from the extraction of the drawing with INJ
+* on 0.14 um of metal 1 and stands in until the met3 line is extracted.
+Rrow1 INJ_NEAR row1 sky130_fd_pr__res_generic_m3 w=1 l=704 $ INJ, met3 1.0 um, 32 x 22.0 um
+Cwire_row1 row1 VSS 169.7f $ INJ, 31 x 5.474 fF
+Xload1 VSS row1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=31 $ Minj gates of 31 pixels, with the near pixel the 32nd
+Rrow2 row1 row2 sky130_fd_pr__res_generic_m3 w=1 l=704 $ INJ, met3 1.0 um, 32 x 22.0 um
+Cwire_row2 row2 VSS 175.2f $ INJ, 32 x 5.474 fF
+Xload2 VSS row2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=32 $ Minj gates of 32 pixels
+Rrow3 row2 row3 sky130_fd_pr__res_generic_m3 w=1 l=704 $ INJ, met3 1.0 um, 32 x 22.0 um
+Cwire_row3 row3 VSS 175.2f $ INJ, 32 x 5.474 fF
+Xload3 VSS row3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=32 $ Minj gates of 32 pixels
+Rrow4 row3 row4 sky130_fd_pr__res_generic_m3 w=1 l=704 $ INJ, met3 1.0 um, 32 x 22.0 um
+Cwire_row4 row4 VSS 175.2f $ INJ, 32 x 5.474 fF
+Xload4 VSS row4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=32 $ Minj gates of 32 pixels
+Rrow5 row4 row5 sky130_fd_pr__res_generic_m3 w=1 l=704 $ INJ, met3 1.0 um, 32 x 22.0 um
+Cwire_row5 row5 VSS 175.2f $ INJ, 32 x 5.474 fF
+Xload5 VSS row5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=32 $ Minj gates of 32 pixels
+Rrow6 row5 row6 sky130_fd_pr__res_generic_m3 w=1 l=704 $ INJ, met3 1.0 um, 32 x 22.0 um
+Cwire_row6 row6 VSS 175.2f $ INJ, 32 x 5.474 fF
+Xload6 VSS row6 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=32 $ Minj gates of 32 pixels
+Rrow7 row6 row7 sky130_fd_pr__res_generic_m3 w=1 l=704 $ INJ, met3 1.0 um, 32 x 22.0 um
+Cwire_row7 row7 VSS 175.2f $ INJ, 32 x 5.474 fF
+Xload7 VSS row7 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=32 $ Minj gates of 32 pixels
+Rrow8 row7 INJ sky130_fd_pr__res_generic_m3 w=1 l=704 $ INJ, met3 1.0 um, 32 x 22.0 um
+Cwire_row8 INJ VSS 169.7f $ INJ, 31 x 5.474 fF
+Xload8 VSS INJ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=31 $ Minj gates of 31 pixels, with the far pixel the 32nd
 .ends
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -18,7 +18,7 @@ Noatally read noise of the selected follower and column load
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vq vq 0 {vq}
-Xbias vq vdd 0 vqb vpw vdis vcas vbn biasgen
+Xbias vq vdd 0 vqb vpw vdis vcas vbn vq vdd biasgen
 
 * STORAGE LEVEL
 Vstore store 0 dc {vdd} ac 1

@@ -23,19 +23,28 @@ Vtrig trig 0 pulse(0 1 2.5u 50p 50p 200p 1u 40)
 
 .control
 set num_threads=1
-save vdd#branch vq#branch vsense_cas#branch v(xpix.store)
+save vdd#branch vq#branch vsense_cas#branch vdda#branch vqa#branch v(xpix.store)
 tran 0.2n 52u 0 1n
 * The charge that the cascode gates take from VCAS comes from the supply
 * through the array's VCAS source, so it counts here too.
 let isupply = -(vdd#branch + vq#branch) + vsense_cas#branch
 meas tran iframe avg isupply from=22u to=42u
 meas tran ipd avg isupply from=45u to=52u
+
+* BIAS GENERATOR SHARE
+* The generator's own sources feed nothing but its branches, so their current
+* in the same window, spread over the 65,536 pixels, is each pixel's share.
+let igenerator = -(vdda#branch + vqa#branch)
+meas tran ibias avg igenerator from=45u to=52u
 * Counting goes on while PD is high: 18 events fall between 22.4 and 39.9 us.
 meas tran store_frame_start find v(xpix.store) at=22.4u
 meas tran store_frame_end find v(xpix.store) at=39.9u
 let idd_ua = iframe * 1e6
 let ipd_na = ipd * 1e9
 let pd_high_step_mv = (store_frame_start - store_frame_end) * 1000 / 18
-print idd_ua ipd_na pd_high_step_mv
+let bias_ua = ibias * 1e6
+let bias_share_na = ibias / 65536 * 1e9
+let ipd_total_na = ipd_na + bias_share_na
+print idd_ua ipd_na pd_high_step_mv bias_ua bias_share_na ipd_total_na
 .endc
 .end

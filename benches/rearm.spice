@@ -13,7 +13,7 @@ Rneg vneg_source vneg 100
 Cneg vneg 0 10p
 
 * BIAS
-Xbias vq vdd 0 vqb vpw vdis vcas vbn biasgen
+Xbias vq vdd 0 vqb vpw vdis vcas vbn vq vdd biasgen
 
 * PIXEL FRONT END AND ONE-SHOT
 Xfrontend vq vqb spad det inj vdd 0 frontend
@@ -32,7 +32,7 @@ Rrst rst_drive rst_n 1k
 * The operating point can leave the one-shot's latch set, and that start-up
 * pulse clears itself within about 25 ns, so the avalanche comes at 200 ns.
 Vtrig trigger 0 PULSE(0 1 200n 50p 50p 300p)
-Xspad spad vneg trigger spad
+Xspad spad vneg trigger 0 spad
 
 .csparam vdd={vdd}
 .csparam vq={vq}

@@ -1,4 +1,4 @@
-.subckt spad CATHODE ANODE TRIG
+.subckt spad CATHODE ANODE TRIG SUBSTRATE
 .param breakdown_27c = 12.7
 .param breakdown_tc = 0.01
 .param series_ohm = 1k
@@ -6,8 +6,9 @@
 
 * JUNCTIONS
 Cjunction CATHODE ANODE 30f
-* the well faces the substrate, which is ground in every bench
-Cwell CATHODE 0 50f
+* The cathode's well faces the pixel's own substrate, so the charge that
+* Minj takes from it returns inside the pixel and not through the VSS column.
+Cwell CATHODE SUBSTRATE 50f
 
 * AVALANCHE CURRENT
 * Excess bias over the 1 kOhm series resistance, rounded over 5 mV near

@@ -22,10 +22,10 @@ Vq vq 0 {vq}
 Bneg vneg 0 V = {vq} - {vex} - (12.7 + 0.01*(temper - 27))
 
 * ARRAY BIAS
-Xbias vq vdd 0 vqb vpw vdis vcas vbn biasgen
+Xbias vq vdd 0 vqb vpw vdis vcas vbn vq vdd biasgen
 
 * SELECTED PIXEL
-Xspad cathode vneg spad_trigger spad
+Xspad cathode vneg spad_trigger 0 spad
 Vtrigger spad_trigger 0 pulse(0 1 {t_event} 50p 50p 200p 100n 2)
 Vinj inj_source 0 0
 Rinj inj_source inj 1k

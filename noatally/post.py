@@ -68,19 +68,25 @@ def packet(folder):
     }
 
 
-def inject(folder):
-    time, (store, inj, trig) = read_wrdata(folder / "inject.dat", ["store", "inj", "trig"])
+def injected_and_photon_steps(time, store, inj, trig):
     injected = measure.event_times(time, inj, INJECT_EVENTS)
     photons = measure.event_times(time, trig, INJECT_EVENTS)
     if photons[0] < injected[-1]:
         raise WaveformError("photon events overlap the injected burst")
-    injected_steps = measure.staircase_steps(time, store, injected)
-    photon_steps = measure.staircase_steps(time, store, photons)
-    return {
-        "match_pct": measure.match_percent(photon_steps, injected_steps),
-        "inject_step_mv": float(np.mean(injected_steps)) * 1e3,
-        "photon_step_mv": float(np.mean(photon_steps)) * 1e3,
-    }
+    return (measure.staircase_steps(time, store, injected),
+            measure.staircase_steps(time, store, photons))
+
+
+def inject(folder):
+    time, (store, inj, store_near, inj_near, trig) = read_wrdata(
+        folder / "inject.dat", ["store", "inj", "store_near", "inj_near", "trig"])
+    figures = {}
+    for suffix, pixel_store, pixel_inj in (("", store, inj), ("_near", store_near, inj_near)):
+        injected_steps, photon_steps = injected_and_photon_steps(time, pixel_store, pixel_inj, trig)
+        figures[f"match{suffix}_pct"] = measure.match_percent(photon_steps, injected_steps)
+        figures[f"inject_step{suffix}_mv"] = float(np.mean(injected_steps)) * 1e3
+        figures[f"photon_step{suffix}_mv"] = float(np.mean(photon_steps)) * 1e3
+    return figures
 
 
 def pulse_widths(time, pulse, expected, after):

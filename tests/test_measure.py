@@ -125,14 +125,24 @@ def test_packet_step(tmp_path):
     assert figures["first_step_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("name,injected,photon", [("inject_low_first.dat", 4.0, 4.1),
-                                                  ("inject_high_first.dat", 4.1, 4.0)])
-def test_inject_match_in_either_direction(name, injected, photon, tmp_path):
+INJECT_CASES = {"inject_low_first.dat": {"": (4.0, 4.1), "_near": (4.2, 4.05)},
+                "inject_high_first.dat": {"": (4.1, 4.0), "_near": (3.9, 4.2)}}
+
+
+@pytest.mark.parametrize("name", sorted(INJECT_CASES))
+def test_inject_match_of_far_and_near_pixels_in_either_direction(name, tmp_path):
     (tmp_path / "inject.dat").write_text((CASES / name).read_text())
     figures = post.inject(tmp_path)
-    assert figures["inject_step_mv"] == pytest.approx(injected, abs=1e-6)
-    assert figures["photon_step_mv"] == pytest.approx(photon, abs=1e-6)
-    assert figures["match_pct"] == pytest.approx(abs(injected - photon) / photon * 100, rel=1e-6)
+    for suffix, (injected, photon) in INJECT_CASES[name].items():
+        assert figures[f"inject_step{suffix}_mv"] == pytest.approx(injected, abs=1e-6)
+        assert figures[f"photon_step{suffix}_mv"] == pytest.approx(photon, abs=1e-6)
+        assert figures[f"match{suffix}_pct"] == pytest.approx(abs(injected - photon) / photon * 100, rel=1e-6)
+
+
+def test_inject_run_without_the_near_pixel_is_rejected(tmp_path):
+    (tmp_path / "inject.dat").write_text((CASES / "inject_far_only.dat").read_text())
+    with pytest.raises(WaveformError, match="no column store_near"):
+        post.inject(tmp_path)
 
 
 def test_wake_settling_time(tmp_path):

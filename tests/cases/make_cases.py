@@ -120,15 +120,25 @@ def main():
     write("packet_known.dat", {"time": time, "store": staircase(time, events, [4e-3] * 4, RESET_V),
                                "trig": marker(time, events)})
 
-    for name, injected, photon in (("inject_low_first.dat", 4.0e-3, 4.1e-3),
-                                   ("inject_high_first.dat", 4.1e-3, 4.0e-3)):
+    # far and near pixels of a row, each with its own steps; the near pixel's
+    # INJ edges come 4 ns before the far pixel's
+    for name, injected, photon, injected_near, photon_near in (
+            ("inject_low_first.dat", 4.0e-3, 4.1e-3, 4.2e-3, 4.05e-3),
+            ("inject_high_first.dat", 4.1e-3, 4.0e-3, 3.9e-3, 4.2e-3)):
         inj_events = FIRST + 160e-9 * np.arange(16)
+        inj_near_events = inj_events - 4e-9
         photon_events = inj_events[-1] + 400e-9 + SPACING * np.arange(16)
         time = np.arange(0.0, photon_events[-1] + 2 * SPACING, SAMPLE)
         store = staircase(time, np.r_[inj_events, photon_events],
                           np.r_[np.full(16, injected), np.full(16, photon)], RESET_V)
-        write(name, {"time": time, "store": store, "inj": marker(time, inj_events, 10e-9),
-                     "trig": marker(time, photon_events)})
+        store_near = staircase(time, np.r_[inj_near_events, photon_events],
+                               np.r_[np.full(16, injected_near), np.full(16, photon_near)], RESET_V)
+        columns = {"time": time, "store": store, "inj": marker(time, inj_events, 10e-9),
+                   "store_near": store_near, "inj_near": marker(time, inj_near_events, 10e-9),
+                   "trig": marker(time, photon_events)}
+        write(name, columns)
+    del columns["store_near"], columns["inj_near"]
+    write("inject_far_only.dat", columns)
 
     # packet 0.45 mV/ns with a 0.4 mV intercept, at 8 ns and 4 ns
     events = FIRST + SPACING * np.arange(4)
