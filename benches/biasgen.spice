@@ -94,7 +94,7 @@ Ipwtrim VDD gpw {10*pw_trim}
 * VCAS also charges the cascode gates, 23 to 33 fC a pixel at each event, and a
 * diode only sinks. The branch runs at 289 uA, the power-down share of 5 nA a
 * pixel less the other branches' 39 uA, at the pixel cascode's current density.
-* A column whose every pixel counts at 10 Mcount/s takes 70 to 85 uA of it.
+* A column whose every pixel counts at 10 Mcount/s takes 59 to 86 uA of it.
 * The m= copies share one mismatch draw, which here only moves VCAS for the
 * whole array.
 XPc1 gcas pref VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=578

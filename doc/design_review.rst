@@ -280,6 +280,9 @@ Faults found on the drawn pixel
        scaled alike, so its levels hold and its output resistance falls to
        a quarter. The README's array requirements give the source's drop
        at 50 uA. A source for a whole array counting is still pending.
+       The branch now runs at 289 uA, within the power-down share of
+       finding 23, which leaves 0.90% at ff_hot with the drawn 5.4 mm
+       line, the supply columns carrying the pixel's own current only.
      - ``count`` bench, row ``vcas_bright_column``, at every corner;
        pending row ``array_vcas_source``
    * - D4

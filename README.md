@@ -145,11 +145,18 @@ it, and the figures above assume the following.
   cascode gates draw about 20 fC from VCAS at every event, so the VCAS source
   must supply current: 32 uA for a row of 256 firing every 160 ns in test
   mode, and about 20 nA for every pixel counting at 1 Mcount/s.
-- The VCAS column line is at least 1 um of met1 over 2.56 mm. A column whose
-  every pixel counts at 10 Mcount/s draws about 50 uA from it, and the VCAS
-  source must then hold its level within about 17 mV at ff_hot. The bench's
-  diode generator does so at 512 uA; a source for the whole array counting
-  at that rate is not designed (pending row array_vcas_source).
+- The VCAS column line is 1 um of metal 2 over the 5.4 mm column. A column
+  whose every pixel counts at 10 Mcount/s draws 59 to 86 uA from it. The
+  bench's diode generator runs its VCAS branch at 289 uA, so that the whole
+  generator draws 323.7 uA at tt and 326.8 uA at ff_hot, within the
+  power-down share of 5 nA a pixel. A source for the whole array counting
+  is not designed (pending row array_vcas_source).
+- The packet moves by about 0.4% a millivolt of the pixel's own VSS, since
+  VDIS and VPW are referred to the generator's ground. With the pixel's 3 um
+  metal 5 columns alone, fed from both ends, a bright column raises the
+  middle pixel's VSS by 4.0 to 6.1 mV, and the bright-column row is missed
+  (see the note Bright column with the drawn VCAS line and supply columns).
+  The mesh's metal 4 rows are not in the benches yet.
 - Every bias line runs down its own column from a bus at the array edge. A
   row-wide INJ burst then loads each column line with one pixel, as a photon
   does. The buses carry 1 nF of MIM decoupling on VCAS and VPW and 100 pF on
