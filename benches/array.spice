@@ -35,7 +35,7 @@ Bneg vneg 0 V = {vq} - {vex} - (12.7 + 0.01*(temper - 27))
 * column. The array's other pixels are dark and load the lines only with their
 * gates. Each line carries 256 times one extracted pixel's wiring capacitance
 * on that net (VCAS 6.8 fF, VDIS 7.5 fF, VPW 5.3 fF, VQB 4.8 fF, VQ 8.8 fF).
-Xbias vqa vdda 0 vqb_rest vpw_rest vdis_rest vcas_rest vbn biasgen
+Xbias vqa vdda 0 vqb_rest vpw_rest vdis_rest vcas_rest vbn vqa vdda biasgen
 Rline_cas0 xbias.bus_cas vcas0 sky130_fd_pr__res_generic_m2 w=1 l=5376
 Rline_cas1 xbias.bus_cas vcas1 sky130_fd_pr__res_generic_m2 w=1 l=5376
 Rline_dis0 xbias.bus_dis vdis0 sky130_fd_pr__res_generic_m2 w=0.2 l=5376
@@ -81,10 +81,10 @@ Rinj1 inj_drive inj1 1k
 * SENSORS
 * 0, 16, 40 and 64 avalanches 100 ns apart, staggered by pixel so that no two
 * pixels fire together
-Xspad00 spad00 vneg trig00 spad
-Xspad01 spad01 vneg trig01 spad
-Xspad10 spad10 vneg trig10 spad
-Xspad11 spad11 vneg trig11 spad
+Xspad00 spad00 vneg trig00 0 spad
+Xspad01 spad01 vneg trig01 0 spad
+Xspad10 spad10 vneg trig10 0 spad
+Xspad11 spad11 vneg trig11 0 spad
 Vtrig00 trig00 0 0
 Vtrig01 trig01 0 pulse(0 1 {t_first+t_stagger} 50p 50p 200p 100n 16)
 Vtrig10 trig10 0 pulse(0 1 {t_first+2*t_stagger} 50p 50p 200p 100n 40)

@@ -21,14 +21,14 @@ Rinj inj_drive inj 1k
 * measures those averages, and the counting run draws 255 times them from the
 * column's lines. For pixels spread evenly along the VCAS line, which is fed
 * from the bus end, the far pixel sees the drop of half their current through
-* the whole line, so half is drawn at each end of it. On the supply columns,
-* fed from both ends with the pixel in the middle, half their current drawn at
-* the middle gives the same drop. The others are not selected, so their VDD
-* draw leaves out the follower's current.
+* the whole line, so half is drawn at each end of it. On the supply mesh half
+* their current is drawn at the fixture's mesh node, whose resistance gives
+* the mesh's rise at the middle pixel. The others are not selected, so their
+* VDD draw leaves out the follower's current.
 Icolumn_near xbias.bus_cas 0 dc 0
 Icolumn_far vcas_line 0 dc 0
-Icolumn_vdd vdd_line 0 dc 0
-Icolumn_vss 0 vss_line dc 0
+Icolumn_vdd vdd_mesh 0 dc 0
+Icolumn_vss 0 vss_mesh dc 0
 
 * PHOTONS
 Vtrig trig 0 pulse(0 1 1u 50p 50p 200p 100n 128)

@@ -13,21 +13,28 @@ Vqp vqp 0 {vq}
 Bneg vneg 0 V = {vq} - 12.7 - 0.01*(temper - 27) - {vex}
 
 * SUPPLY COLUMN
-* VDD and VSS reach the pixel on their met5 columns, 3.0 um wide over 256
-* pixels of 21.0 um, fed from both ends with the pixel in the middle, so each
-* rail is two halves of 2688 um in parallel. The metal 4 rows of the mesh are
-* left out. Each middle node carries 127.5 times the net's wiring in one
-* extracted pixel, the share of the column's other pixels that falls there;
-* the figures come from the drawing before its met5 columns. The zero-volt
-* sources read the pixel's own draw, and a bench draws the rest of its column
-* at vdd_line and vss_line, so the measured supply stays the pixel's.
-Rdd_top vdd vdd_line sky130_fd_pr__res_generic_m5 w=3 l=2688 $ VDD, met5 3.0 um, 128 x 21.0 um to the top edge
-Rdd_bottom vdd vdd_line sky130_fd_pr__res_generic_m5 w=3 l=2688 $ VDD, met5 3.0 um, 128 x 21.0 um to the bottom edge
-Cdd_line vdd_line 0 2.546p $ VDD, 127.5 x 19.97 fF
+* VDD and VSS reach the pixel on their metal 5 columns, 8.4 um wide over 256
+* pixels of 21.0 um, fed from both ends with the pixel in the middle, so the
+* pixel's own current sees two halves of 2688 um in parallel. That holds for
+* a row-wide injection too, since every column of the row then carries its
+* own pixel alone. The column's other pixels draw their share at the mesh
+* node: in the drawn mesh their current spreads into the metal 4 rows, and
+* the mesh bench's bright-column solution at tt puts its rise at the middle
+* pixel through 0.152 Ohm on VDD and 0.139 Ohm on VSS (vdd_bright_ohm and
+* vss_bright_ohm), drawn here as 46.5 um and 42 um of the same metal 5 taken
+* out of the halves. Each middle node carries 127.5 times the net's wiring in
+* one extracted pixel (33.1 fF on VDD, 74.0 fF on VSS). The zero-volt sources
+* read the pixel's own draw, and a bench draws the rest of its column at
+* vdd_mesh and vss_mesh, so the measured supply stays the pixel's.
+Rdd_mesh vdd vdd_mesh sky130_fd_pr__res_generic_m5 w=8.4 l=46.5 $ VDD, the mesh's share of a bright column
+Rdd_top vdd_mesh vdd_line sky130_fd_pr__res_generic_m5 w=8.4 l=2595 $ VDD, met5 8.4 um, 128 x 21.0 um to the top edge less twice the share
+Rdd_bottom vdd_mesh vdd_line sky130_fd_pr__res_generic_m5 w=8.4 l=2595 $ VDD, the same to the bottom edge
+Cdd_line vdd_line 0 4.219p $ VDD, 127.5 x 33.09 fF
 Vsense_dd vdd_line vdd_pixel 0
-Rss_top 0 vss_line sky130_fd_pr__res_generic_m5 w=3 l=2688 $ VSS, met5 3.0 um, 128 x 21.0 um to the top edge
-Rss_bottom 0 vss_line sky130_fd_pr__res_generic_m5 w=3 l=2688 $ VSS, met5 3.0 um, 128 x 21.0 um to the bottom edge
-Css_line vss_line 0 7.567p $ VSS, 127.5 x 59.35 fF
+Rss_mesh 0 vss_mesh sky130_fd_pr__res_generic_m5 w=8.4 l=42 $ VSS, the mesh's share of a bright column
+Rss_top vss_mesh vss_line sky130_fd_pr__res_generic_m5 w=8.4 l=2604 $ VSS, met5 8.4 um, 128 x 21.0 um to the top edge less twice the share
+Rss_bottom vss_mesh vss_line sky130_fd_pr__res_generic_m5 w=8.4 l=2604 $ VSS, the same to the bottom edge
+Css_line vss_line 0 9.439p $ VSS, 127.5 x 74.03 fF
 Vsense_ss vss_pixel vss_line 0
 
 * ARRAY BIAS

@@ -13,7 +13,7 @@ Vq vq 0 {vq}
 Vdda vdda 0 {vdd}
 Vqa vqa 0 {vq}
 Bneg vneg 0 V = {vq} - 12.7 - 0.01*(temper - 27) - {vex}
-Xbias vqa vdda 0 vqb vpw vdis vcas vbn biasgen
+Xbias vqa vdda 0 vqb vpw vdis vcas vbn vqa vdda biasgen
 
 * LOGIC
 * Reset to 0.5 us. The pixel idles from 1 to 2 us and counts at 1 Mcount/s
@@ -28,7 +28,7 @@ Vinj inj_drive 0 0
 Rinj inj_drive inj 1k
 
 * SENSOR AND COLUMN
-Xspad spad vneg trig spad
+Xspad spad vneg trig vss spad
 Vtrig trig 0 pulse(0 1 2.5u 50p 50p 200p 1u 6)
 Ccolumn col 0 2p
 Xload col pd vbn vdda 0 colload

@@ -32,4 +32,16 @@ The supply model is the metal 5 column alone (two halves of 2688 um in parallel,
 
 ## Fix
 
-Not fixed. The sensitivity lies in the pixel's bias scheme, and nothing at the array edge can follow a local VSS. Ways out are a mesh that holds a bright column's VSS rise to a few tenths of a millivolt (at ff_hot VCAS alone already takes 0.90% of the 1%), with the metal 4 rows sized and modelled, or a sink and delay pair whose currents follow the local ground alike. Either changes the design and needs its own review. Until then the row is missed in sign-off at every corner.
+The supply model was the fault, and the drawing was then strengthened for the injected step (see Injected step with the drawn row and supply lines).
+
+- The metal 5 columns grew from 3.2 to 8.4 um, with four via4 cuts to each metal 4 row.
+- The mesh bench solves a bright column on the drawn mesh (the middle column at 10 Mcount/s, the rest idle). The bright column's current spreads into its neighbours through the metal 4 rows, and the middle pixel's rise is 0.055 mV on VDD and 0.054 mV on VSS at tt (0.067 and 0.065 mV at ff_hot), against 4.6 and 4.9 mV on the 3 um metal 5 column alone in the runs above. In the resistance seen by half the column's current at one node, that is 0.152 Ohm on VDD and 0.139 Ohm on VSS at tt (`signoff sim signoff/noatally.toml mesh --corner tt,ss_cold,ff_hot --samples 0`, figures vdd_bright_ohm and vss_bright_ohm).
+- The fixture draws the column's other pixels at a mesh node behind that resistance, as 46.5 um and 42 um of the 8.4 um metal 5 taken out of the two halves, so the pixel's own current still sees the whole column.
+
+| Corner | VDD drop | VSS rise | VCAS drop | Step change |
+|---|---|---|---|---|
+| tt | 0.089 mV | 0.067 mV | 60.2 mV | 0.32% |
+| ss_cold | 0.071 mV | 0.053 mV | 55.5 mV | 0.31% |
+| ff_hot | 0.113 mV | 0.087 mV | 54.0 mV | 0.86% |
+
+The row vcas_bright_column is met at every corner again (extracted pixel, `signoff sim signoff/noatally.toml count --corner C --samples 0`). The pixel's sensitivity of about 0.4% a millivolt of its own VSS remains. The whole array at 10 Mcount/s raises the middle pixels' VSS by 1.4 to 2.2 mV over the corners against the edges (mesh bench, vss_rise_10m_mv), a gain that depends on the scene by up to about 0.9%, which the flash work must keep in view.
