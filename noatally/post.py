@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .waveform import WaveformError, crossings, read_wrdata
+from .waveform import WaveformError, crossings, read_wrdata, sample
 
 COUNT_EVENTS = 128
 PACKET_EVENTS = 4
@@ -18,6 +18,9 @@ ENDS_STEPS = 8
 EARLY_STEPS = 20
 COLUMN_COMPLIANCE_V = 0.35
 SETTLE_TOLERANCE_V = 2e-3
+# a row line has settled within 5% of its swing
+SELECT_TOLERANCE = 0.05
+SELECT_WINDOW = 50e-9
 LONE_EVENTS = 64
 
 
@@ -183,13 +186,43 @@ def spacing(folder):
     return figures
 
 
-def wake(folder):
-    time, (col, pd) = read_wrdata(folder / "wake.dat", ["col", "pd"])
+def readout(path):
+    """Column settling after the power-down release of a readout sequence."""
+    time, (col, pd, sel_a, sel_b) = read_wrdata(path, ["col", "pd", "sel_a", "sel_b"])
     release = crossings(time, pd, 0.5 * (np.min(pd) + np.max(pd)), rising=False)
     if len(release) != 1:
-        raise WaveformError(f"expected one power-down release, found {len(release)}")
-    settle = measure.settle_time(time, col, release[0], SETTLE_TOLERANCE_V)
-    return {"settle_ns": settle * 1e9}
+        raise WaveformError(f"{path.name}: expected one power-down release, found {len(release)}")
+    release = release[0]
+
+    # ROW CHANGE
+    # Row A's select must fall and row B's rise at the release, once each.
+    edges = {"sel_a": (sel_a, False), "sel_b": (sel_b, True)}
+    times = {}
+    for name, (line, rising) in edges.items():
+        swing = np.max(line) - np.min(line)
+        if swing <= 0:
+            raise WaveformError(f"{path.name}: {name} never moves")
+        middle = crossings(time, line, np.min(line) + 0.5 * swing, rising=rising)
+        if len(middle) != 1 or abs(middle[0] - release) > SELECT_WINDOW:
+            raise WaveformError(f"{path.name}: {name} does not move once at the power-down release")
+        times[name] = measure.settle_time(time, line, release, SELECT_TOLERANCE * swing)
+
+    settle = measure.settle_time(time, col, release, SETTLE_TOLERANCE_V)
+    before = float(sample(time, col, release)[0])
+    return {
+        "settle_ns": settle * 1e9,
+        "col_swing_mv": (before - col[-1]) * 1e3,
+        "sel_fall_ns": times["sel_a"] * 1e9,
+        "sel_rise_ns": times["sel_b"] * 1e9,
+    }
+
+
+def wake(folder):
+    figures = readout(folder / "wake.dat")
+    long = readout(folder / "wake_long.dat")
+    figures["long_settle_ns"] = long["settle_ns"]
+    figures["long_col_swing_mv"] = long["col_swing_mv"]
+    return figures
 
 
 BENCHES = {"count": count, "packet": packet, "inject": inject, "wake": wake,

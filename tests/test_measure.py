@@ -135,10 +135,47 @@ def test_inject_match_in_either_direction(name, injected, photon, tmp_path):
     assert figures["match_pct"] == pytest.approx(abs(injected - photon) / photon * 100, rel=1e-6)
 
 
+def run_wake(name, tmp_path, long="wake_long_known.dat"):
+    (tmp_path / "wake.dat").write_text((CASES / name).read_text())
+    if long:
+        (tmp_path / "wake_long.dat").write_text((CASES / long).read_text())
+    return post.wake(tmp_path)
+
+
 def test_wake_settling_time(tmp_path):
-    (tmp_path / "wake.dat").write_text((CASES / "wake_known.dat").read_text())
-    figures = post.wake(tmp_path)
+    figures = run_wake("wake_known.dat", tmp_path)
     assert figures["settle_ns"] == pytest.approx(100 * np.log(50), abs=1.0)
+    assert figures["col_swing_mv"] == pytest.approx(100.0, abs=0.01)
+
+
+def test_wake_after_a_long_power_down_is_its_own_run(tmp_path):
+    figures = run_wake("wake_known.dat", tmp_path)
+    assert figures["long_settle_ns"] == pytest.approx(150 * np.log(100), abs=1.0)
+    assert figures["long_col_swing_mv"] == pytest.approx(200.0, abs=0.01)
+    swapped = run_wake("wake_long_known.dat", tmp_path, long="wake_known.dat")
+    assert swapped["settle_ns"] == pytest.approx(150 * np.log(100), abs=1.0)
+    assert swapped["long_settle_ns"] == pytest.approx(100 * np.log(50), abs=1.0)
+
+
+def test_wake_needs_both_runs(tmp_path):
+    with pytest.raises(WaveformError, match="no such file"):
+        run_wake("wake_known.dat", tmp_path, long=None)
+
+
+def test_wake_row_lines_are_told_apart(tmp_path):
+    figures = run_wake("wake_known.dat", tmp_path)
+    assert figures["sel_fall_ns"] == pytest.approx(3 * np.log(20), abs=0.1)
+    assert figures["sel_rise_ns"] == pytest.approx(5 * np.log(20), abs=0.1)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("wake_no_row_change.dat", "sel_b never moves"),
+    ("wake_late_select.dat", "does not move once at the power-down release"),
+    ("wake_no_select.dat", "no column sel_a"),
+])
+def test_wake_needs_the_row_change_at_release(tmp_path, name, message):
+    with pytest.raises(WaveformError, match=message):
+        run_wake(name, tmp_path)
 
 
 def test_settling_needs_a_long_enough_tail():

@@ -169,10 +169,26 @@ def main():
     # so it enters 2 mV after 100 ns * ln(50) = 391.2 ns
     release = 1e-6
     time = np.arange(0.0, 4e-6, 1e-9)
-    col = 0.9 + 0.1 * np.exp(-np.clip(time - release, 0.0, None) / 100e-9)
-    col[time < release] = 1.5
-    pd = np.where(time < release, 1.8, 0.0)
-    write("wake_known.dat", {"time": time, "col": col, "pd": pd})
+    after = np.clip(time - release, 0.0, None)
+    col = 0.9 + 0.1 * np.exp(-after / 100e-9)
+    pd = 1.8 * np.clip(0.5 - (time - release) / 2e-9, 0.0, 1.0)
+    write("wake_no_select.dat", {"time": time, "col": col, "pd": pd})
+
+    # row A falls with 3 ns and row B rises with 5 ns, so they are within
+    # 5% after 3 ns * ln(20) = 8.99 ns and 5 ns * ln(20) = 14.98 ns
+    sel_a = np.where(time < release, 1.8, 1.8 * np.exp(-after / 3e-9))
+    sel_b = np.where(time < release, 0.0, 1.8 * (1.0 - np.exp(-after / 5e-9)))
+    write("wake_known.dat", {"time": time, "col": col, "pd": pd, "sel_a": sel_a, "sel_b": sel_b})
+
+    # after a long power-down: 200 mV away, 150 ns, so 150 ns * ln(100) = 690.8 ns
+    long_col = 0.9 + 0.2 * np.exp(-after / 150e-9)
+    write("wake_long_known.dat", {"time": time, "col": long_col, "pd": pd, "sel_a": sel_a, "sel_b": sel_b})
+    write("wake_no_row_change.dat", {"time": time, "col": col, "pd": pd,
+                                     "sel_a": sel_a, "sel_b": np.zeros_like(time)})
+    late = np.clip(time - release - 200e-9, 0.0, None)
+    write("wake_late_select.dat", {"time": time, "col": col, "pd": pd,
+                                   "sel_a": np.where(late > 0, 1.8 * np.exp(-late / 3e-9), 1.8),
+                                   "sel_b": np.where(late > 0, 1.8 * (1.0 - np.exp(-late / 5e-9)), 0.0)})
 
 
 if __name__ == "__main__":
