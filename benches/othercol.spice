@@ -5,7 +5,7 @@
 * to the follower's. Their storage nodes sit at the reset level, which puts
 * the highest level on the switches' far side.
 Xother_follower VDD VDD other_source VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 m={others}
-Xother_select other_source VSS COL VSS sky130_fd_pr__nfet_01v8_lvt w=35 l=0.35 nf=7 ad=8.95 as=8.95 pd=43.58 ps=43.58 m={others}
+Xother_select other_source VSS COL VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=4.06 as=2.03 pd=29.16 ps=14.58 m={others}
 
 * WIRING
 * Each pixel's own wiring on COL and on the follower's source, from the extracted pixel. The

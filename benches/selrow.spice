@@ -22,7 +22,7 @@ Xsection8 line7 SEL OTHER VSS selsection pixels=31
 * row line is drawn.
 Rline IN OUT sky130_fd_pr__res_generic_m3 w=1.5 l=704 $ 32 pixels at the 22 um pitch
 Cwire OUT VSS {pixels*6.80e-15}
-Xgates OTHER OUT OTHER VSS sky130_fd_pr__nfet_01v8_lvt w=35 l=0.35 nf=7 ad=8.95 as=8.95 pd=43.58 ps=43.58 m={pixels}
+Xgates OTHER OUT OTHER VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=4.06 as=2.03 pd=29.16 ps=14.58 m={pixels}
 .ends
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

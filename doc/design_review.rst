@@ -94,8 +94,11 @@ Review of the plan
      - A short select switch saturates and pins COL near the reset level for
        the first counts.
      - serious
-     - Msel has Msf's length and at least ten times its W/L.
-     - ``count`` bench at ss_cold, row ``first_counts``
+     - Msel has Msf's length and at least ten times its W/L. The wake on a
+       readout sequence later brought it to four times (W 14 um), where INL
+       stays within 2% at every corner on the schematic.
+     - ``count`` bench at ss_cold, row ``first_counts``; ``count`` bench,
+       row ``inl``, at every corner
    * - 10
      - Releasing PD in every column at once re-forms every column sink's
        channel from VBN and slows the wake.
