@@ -29,7 +29,7 @@ With the drawn select switch (W 35 um, nf 7) the readout sequence misses the 1 u
 | schematic | settle_ns | 1320 | 1336 | 1360 |
 | schematic | long_settle_ns | 1668 | 1641 | 1561 |
 
-The same column load in the count bench costs the first count. With the pixels' COL wiring in benches/othercol.spice, the extracted pixel's first COL step is under half the median step at every corner (0.49 of it at tt), so counted is 127 and first_counts 19 at tt, ss_cold and ff_hot. INL is 0.92%, 0.80% and 1.04%, and the column headroom at ss_cold is 78.8 mV.
+The same column load in the count bench costs the first count. With the pixels' COL wiring in benches/othercol.spice, the extracted pixel's first COL step is under half the median step at every corner (0.49 of it at tt, from the run's count.dat), so counted is 127 and first_counts 19 at tt, ss_cold and ff_hot. INL is 0.92%, 0.80% and 1.04%, and the column headroom at ss_cold is 78.8 mV.
 
     signoff sim signoff/noatally.toml count --corner tt,ss_cold,ff_hot --samples 0 -j 2
 
@@ -50,14 +50,14 @@ The select switch is W 14 um, L 0.35 um, nf 2: two fingers of 7 um on either sid
 | settle_ns | 1000 | 828 | 811 | 887 |
 | long_settle_ns (no row) | | 1029 | 980 | 1057 |
 | First step after PD release | 3% | 0.03% | 0.03% | 0.03% |
-| SEL of row B within 5% (ns) | 30 at ff_hot | 7.3 | 11.2 | 6.6 |
+| SEL of row B within 5% (ns) | 30 at ff_hot (budget) | 7.3 | 11.2 | 6.6 |
 | INL | 2% | 1.51% | 1.35% | 1.64% |
 | Counted, first 20 counted | 128, 20 | 128, 20 | 128, 20 | 128, 20 |
 | COL above 0.35 V (mV) | 50 at ss_cold | 370.7 | 164.4 | 560.5 |
 | Step near full scale against near reset | 1% | 0.16% | 0.18% | 0.30% |
 | Read noise (mV) | 0.5 | 0.25 | 0.23 | 0.27 |
 
-The schematic's step is about 3.2 to 3.6 mV, smaller than the extracted pixel's, so its column headroom is larger. The smaller switch lowers the headroom at ss_cold by 1.0 mV on the schematic (165.4 mV at W 35 um), so the extracted pixel's 78.8 mV should become about 78 mV. The first COL step is 0.61, 0.63 and 0.58 of the median at tt, ss_cold and ff_hot, against 0.50, 0.51 and 0.48 with the W 35 um switch.
+The schematic's step is about 3.2 to 3.6 mV, smaller than the extracted pixel's, so its column headroom is larger. The smaller switch lowers the headroom at ss_cold by 1.0 mV on the schematic (165.4 mV at W 35 um), so the extracted pixel's 78.8 mV should become about 78 mV. In the runs' count.dat the first COL step is 0.61, 0.63 and 0.58 of the median at tt, ss_cold and ff_hot, against 0.50, 0.51 and 0.48 with the W 35 um switch.
 
 ## Attempts
 
@@ -68,10 +68,11 @@ Each size was put into the follower, the other pixels and the SEL row loads toge
 | W 35, nf 7 | 1320, 1336, 1360 | 1668, 1641, 1561 | 0.96, 0.84, 1.09% | 127, 19 | 0.26 mV |
 | W 20, nf 4 | 933, 921, 990 | 1164, 1117, 1170 | 1.25, 1.06, 1.42% | 128, 20 | 0.27 mV |
 | W 14, nf 2 | 828, 811, 887 | 1029, 980, 1057 | 1.51, 1.35, 1.64% | 128, 20 | 0.27 mV |
+| W 14, nf 4 | 825, 809, 884 | 1027, 978, 1052 | 1.73, 1.54, 1.87% | 128, 20 | |
 | W 12, nf 2 | 792, 774, 851 | 983, 934, 1018 | 1.75, 1.55, 1.93% | 128, 20 | 0.27 mV |
 | W 10, nf 2 | 755, 735, 814 | 937, 888, 979 | 2.11, 1.83, 2.36% | 128, 20 | 0.28 mV |
 
-INL sets the smallest switch. Near the reset level Msel's gate and Msf's gate are both at VDD, so Msel is close to saturation whatever its size, and its drop falls as STORE falls. A narrower switch drops more, and the COL steps of the first counts shrink. W 10 um misses the INL row at tt and ff_hot, and W 12 um meets it at ff_hot by 0.07%. A longer Msel does not help, because its width, not its length, sets its COL capacitance, and a longer one needs more width for the same drop.
+INL sets the smallest switch. Near the reset level Msel's gate and Msf's gate are both at VDD, so Msel is close to saturation whatever its size, and its drop falls as STORE falls. A narrower switch drops more, and the COL steps of the first counts shrink. W 10 um misses the INL row at tt and ff_hot, and W 12 um meets it at ff_hot by 0.07%. Four fingers of 3.5 um with the same COL diffusion gave the same wake but 0.2% more INL than two of 7 um, so the finger width's model bin counts too (count and wake only).
 
 ## Where the row stands
 
