@@ -408,7 +408,7 @@ DEVICES = [
     ("Xrst", "pfet_g5v0d10v5", 0.42, 1, 1, ("STORE", "RST_N", "VDD", "VDD")),
     # follower
     ("Xsf", "nfet_01v8_lvt", 3.5, 0.35, 1, ("VDD", "STORE", "FSOURCE", "VSS")),
-    ("Xsel", "nfet_01v8_lvt", 14, 0.35, 4, ("FSOURCE", "SEL", "COL", "VSS")),
+    ("Xsel", "nfet_01v8_lvt", 14, 0.35, 2, ("FSOURCE", "SEL", "COL", "VSS")),
     # matching dummies, every terminal on VSS
     ("DCAS1", "nfet_g5v0d10v5", 0.84, 3, 1, ("VSS", "VSS", "VSS", "VSS")),
     ("DCAS2", "nfet_g5v0d10v5", 0.84, 3, 1, ("VSS", "VSS", "VSS", "VSS")),
@@ -470,7 +470,7 @@ STRIPS = [
     # reset and follower
     ("rst", ["Xrst"], 8.4, 16.27, False, "STORE", {}, {}),
     ("sf", ["Xsf"], 10.8, 14.5, False, "VDD", {}, {}),
-    ("sel", ["Xsel"], 12.2, 14.5, False, "FSOURCE", {}, {}),   # COL on the inner regions
+    ("sel", ["Xsel"], 12.4, 18.0, True, "FSOURCE", {"Xsel": -1}, {}),   # COL on the inner region
     # one-shot delay current source with its dummies, channels along y like Xdis
     ("pw_dummy_left", ["DPW1"], 4.3, 2.2, True, None, {"DPW1": -1}, {}),
     ("pw", ["XMpw"], 5.5, 2.2, True, "VSS", {"XMpw": -1}, {}),
@@ -1173,23 +1173,22 @@ def route(canvas, strips):
     via((vdd_column, 18.85), "m1", "m2")
 
     # FOLLOWER
-    source_y, col_y = 14.85, 17.6
-    regions = {net: sum(region[0] == net for region in strips["sel"].regions) for net in ("FSOURCE", "COL")}
-    points = [at("sf", "FSOURCE")[0]] + [at("sel", "FSOURCE", k)[0] for k in range(regions["FSOURCE"])]
-    for x in points:
-        via((x, source_y), "li", "m1", li_pad=False)
-    wire("m1", (points[0], source_y), (points[-1], source_y))
-    points = [at("sel", "COL", k)[0] for k in range(regions["COL"])]
-    for x in points:
-        via((x, col_y), "li", "m1", li_pad=False)
-    wire("m1", (points[0], col_y), (COLUMN_LINES["COL"][0], col_y))
-    via((COLUMN_LINES["COL"][0], col_y), "m1", "m2")
+    # The select switch lies across the top of the cell with COL on its inner
+    # region. The follower's source joins its two outer regions on metal 1.
+    outer = [at("sel", "FSOURCE", k) for k in range(2)]
+    join_x = 12.6
+    for _, y in outer:
+        via((join_x, y), "li", "m1", li_pad=False)
+    sx, _ = at("sf", "FSOURCE")
+    via((sx, 17.7), "li", "m1", li_pad=False)
+    wire("m1", (sx, 17.7), (join_x, 17.7), (join_x, outer[1][1]))
+    _, col_y = at("sel", "COL")
+    via((COLUMN_LINES["COL"][0], col_y), "li", "m2", li_pad=False)
     first, last = pad("sel", "Xsel"), pad("sel", "Xsel", TABLE["Xsel"][4] - 1)
-    sel_x = 12.0
-    li_box(sel_x - 0.175, first[1] - 0.085, last[0] + 0.175, first[1] + 0.085)
-    via((sel_x, first[1]), "li", "m2")
-    wire("m2", (sel_x, first[1]), (sel_x, ROW_LINES["SEL"][1]))
-    via((sel_x, ROW_LINES["SEL"][1]), "m2", "m3")
+    li_box(first[0] - 0.085, first[1], first[0] + 0.085, last[1])
+    via(first, "li", "m2")
+    wire("m2", first, (first[0], ROW_LINES["SEL"][1]))
+    via((first[0], ROW_LINES["SEL"][1]), "m2", "m3")
 
     # PLATE TIES AND SHIELD
     # The plate reaches the top VSS rail, and a metal 4 strip on VSS lies over
