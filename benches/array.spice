@@ -34,7 +34,7 @@ Bneg vneg 0 V = {vq} - {vex} - (12.7 + 0.01*(temper - 27))
 * width. The generator's own lumped column stays on the bus as one more loaded
 * column. The array's other pixels are dark and load the lines only with their
 * gates. Each line carries 256 times one extracted pixel's wiring capacitance
-* on that net (VCAS 6.8 fF, VDIS 7.5 fF, VPW 5.3 fF, VQB 4.8 fF, VQ 8.8 fF).
+* on that net (VCAS 7.0 fF, VDIS 7.6 fF, VPW 5.4 fF, VQB 4.9 fF, VQ 8.8 fF).
 Xbias vqa vdda 0 vqb_rest vpw_rest vdis_rest vcas_rest vbn vqa vdda biasgen
 Rline_cas0 xbias.bus_cas vcas0 sky130_fd_pr__res_generic_m2 w=1 l=5376
 Rline_cas1 xbias.bus_cas vcas1 sky130_fd_pr__res_generic_m2 w=1 l=5376
@@ -46,16 +46,16 @@ Rline_qb0 xbias.bus_qb vqb0 sky130_fd_pr__res_generic_m2 w=0.2 l=5376
 Rline_qb1 xbias.bus_qb vqb1 sky130_fd_pr__res_generic_m2 w=0.2 l=5376
 Rline_q0 vq vq0 sky130_fd_pr__res_generic_m2 w=0.5 l=5376
 Rline_q1 vq vq1 sky130_fd_pr__res_generic_m2 w=0.5 l=5376
-Cline_cas0 vcas0 0 1.74p
-Cline_cas1 vcas1 0 1.74p
-Cline_dis0 vdis0 0 1.92p
-Cline_dis1 vdis1 0 1.92p
-Cline_pw0 vpw0 0 1.36p
-Cline_pw1 vpw1 0 1.36p
-Cline_qb0 vqb0 0 1.24p
-Cline_qb1 vqb1 0 1.24p
-Cline_q0 vq0 0 2.24p
-Cline_q1 vq1 0 2.24p
+Cline_cas0 vcas0 0 1.79p
+Cline_cas1 vcas1 0 1.79p
+Cline_dis0 vdis0 0 1.95p
+Cline_dis1 vdis1 0 1.95p
+Cline_pw0 vpw0 0 1.37p
+Cline_pw1 vpw1 0 1.37p
+Cline_qb0 vqb0 0 1.25p
+Cline_qb1 vqb1 0 1.25p
+Cline_q0 vq0 0 2.26p
+Cline_q1 vq1 0 2.26p
 
 * ROW LOGIC
 * Through a 1 kOhm driver impedance with 200 ps edges. Both rows reset at the

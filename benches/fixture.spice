@@ -23,18 +23,18 @@ Bneg vneg 0 V = {vq} - 12.7 - 0.01*(temper - 27) - {vex}
 * pixel through 0.152 Ohm on VDD and 0.139 Ohm on VSS (vdd_bright_ohm and
 * vss_bright_ohm), drawn here as 46.5 um and 42 um of the same metal 5 taken
 * out of the halves. Each middle node carries 127.5 times the net's wiring in
-* one extracted pixel (33.1 fF on VDD, 74.0 fF on VSS). The zero-volt sources
+* one extracted pixel (33.1 fF on VDD, 73.6 fF on VSS). The zero-volt sources
 * read the pixel's own draw, and a bench draws the rest of its column at
 * vdd_mesh and vss_mesh, so the measured supply stays the pixel's.
 Rdd_mesh vdd vdd_mesh sky130_fd_pr__res_generic_m5 w=8.4 l=46.5 $ VDD, the mesh's share of a bright column
 Rdd_top vdd_mesh vdd_line sky130_fd_pr__res_generic_m5 w=8.4 l=2595 $ VDD, met5 8.4 um, 128 x 21.0 um to the top edge less twice the share
 Rdd_bottom vdd_mesh vdd_line sky130_fd_pr__res_generic_m5 w=8.4 l=2595 $ VDD, the same to the bottom edge
-Cdd_line vdd_line 0 4.219p $ VDD, 127.5 x 33.09 fF
+Cdd_line vdd_line 0 4.216p $ VDD, 127.5 x 33.07 fF
 Vsense_dd vdd_line vdd_pixel 0
 Rss_mesh 0 vss_mesh sky130_fd_pr__res_generic_m5 w=8.4 l=42 $ VSS, the mesh's share of a bright column
 Rss_top vss_mesh vss_line sky130_fd_pr__res_generic_m5 w=8.4 l=2604 $ VSS, met5 8.4 um, 128 x 21.0 um to the top edge less twice the share
 Rss_bottom vss_mesh vss_line sky130_fd_pr__res_generic_m5 w=8.4 l=2604 $ VSS, the same to the bottom edge
-Css_line vss_line 0 9.439p $ VSS, 127.5 x 74.03 fF
+Css_line vss_line 0 9.388p $ VSS, 127.5 x 73.63 fF
 Vsense_ss vss_pixel vss_line 0
 
 * ARRAY BIAS

@@ -44,31 +44,30 @@ Xdriver4 inj_logic VSS VSS VDD VDD INJ_NEAR sky130_fd_sc_hd__buf_16
 * its far end. The near pixel sits at the driver and the pixel under test at
 * the far end of the row; their own wiring and gates are in the pixel. A gate
 * with drain and source at VSS is the largest load a pixel can present. The
-* wiring of 5.474 fF a pixel comes from the extraction of the drawing with INJ
-* on 0.14 um of metal 1 and stands in until the met3 line is extracted.
+* wiring of 9.43 fF a pixel is the extracted pixel's on INJ.
 Rrow1 INJ_NEAR row1 sky130_fd_pr__res_generic_m3 w=1 l=704 $ INJ, met3 1.0 um, 32 x 22.0 um
-Cwire_row1 row1 VSS 169.7f $ INJ, 31 x 5.474 fF
+Cwire_row1 row1 VSS 292.3f $ INJ, 31 x 9.43 fF
 Xload1 VSS row1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=31 $ Minj gates of 31 pixels, with the near pixel the 32nd
 Rrow2 row1 row2 sky130_fd_pr__res_generic_m3 w=1 l=704 $ INJ, met3 1.0 um, 32 x 22.0 um
-Cwire_row2 row2 VSS 175.2f $ INJ, 32 x 5.474 fF
+Cwire_row2 row2 VSS 301.8f $ INJ, 32 x 9.43 fF
 Xload2 VSS row2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=32 $ Minj gates of 32 pixels
 Rrow3 row2 row3 sky130_fd_pr__res_generic_m3 w=1 l=704 $ INJ, met3 1.0 um, 32 x 22.0 um
-Cwire_row3 row3 VSS 175.2f $ INJ, 32 x 5.474 fF
+Cwire_row3 row3 VSS 301.8f $ INJ, 32 x 9.43 fF
 Xload3 VSS row3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=32 $ Minj gates of 32 pixels
 Rrow4 row3 row4 sky130_fd_pr__res_generic_m3 w=1 l=704 $ INJ, met3 1.0 um, 32 x 22.0 um
-Cwire_row4 row4 VSS 175.2f $ INJ, 32 x 5.474 fF
+Cwire_row4 row4 VSS 301.8f $ INJ, 32 x 9.43 fF
 Xload4 VSS row4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=32 $ Minj gates of 32 pixels
 Rrow5 row4 row5 sky130_fd_pr__res_generic_m3 w=1 l=704 $ INJ, met3 1.0 um, 32 x 22.0 um
-Cwire_row5 row5 VSS 175.2f $ INJ, 32 x 5.474 fF
+Cwire_row5 row5 VSS 301.8f $ INJ, 32 x 9.43 fF
 Xload5 VSS row5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=32 $ Minj gates of 32 pixels
 Rrow6 row5 row6 sky130_fd_pr__res_generic_m3 w=1 l=704 $ INJ, met3 1.0 um, 32 x 22.0 um
-Cwire_row6 row6 VSS 175.2f $ INJ, 32 x 5.474 fF
+Cwire_row6 row6 VSS 301.8f $ INJ, 32 x 9.43 fF
 Xload6 VSS row6 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=32 $ Minj gates of 32 pixels
 Rrow7 row6 row7 sky130_fd_pr__res_generic_m3 w=1 l=704 $ INJ, met3 1.0 um, 32 x 22.0 um
-Cwire_row7 row7 VSS 175.2f $ INJ, 32 x 5.474 fF
+Cwire_row7 row7 VSS 301.8f $ INJ, 32 x 9.43 fF
 Xload7 VSS row7 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=32 $ Minj gates of 32 pixels
 Rrow8 row7 INJ sky130_fd_pr__res_generic_m3 w=1 l=704 $ INJ, met3 1.0 um, 32 x 22.0 um
-Cwire_row8 INJ VSS 169.7f $ INJ, 31 x 5.474 fF
+Cwire_row8 INJ VSS 292.3f $ INJ, 31 x 9.43 fF
 Xload8 VSS INJ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={minj_w} l={minj_l} m=31 $ Minj gates of 31 pixels, with the far pixel the 32nd
 .ends
 

@@ -31,12 +31,12 @@ Xburst test_en logic_reset inj_near inj busy vdda 0 injdrive burst_count=16
 Xspad_near spad_near vneg trig vss_near spad
 Xcolumn_near xbias.bus_qb xbias.bus_pw xbias.bus_dis xbias.bus_cas vqb_near vpw_near vdis_near vcas_near
 + vqp vddp 0 biascolumn
-Rdd_near_top vdd vdd_near sky130_fd_pr__res_generic_m5 w=3 l=2688 $ VDD, met5 3.0 um, 128 x 21.0 um to the top edge
-Rdd_near_bottom vdd vdd_near sky130_fd_pr__res_generic_m5 w=3 l=2688 $ VDD, met5 3.0 um, 128 x 21.0 um to the bottom edge
-Cdd_near vdd_near 0 2.546p $ VDD, 127.5 x 19.97 fF
-Rss_near_top 0 vss_near sky130_fd_pr__res_generic_m5 w=3 l=2688 $ VSS, met5 3.0 um, 128 x 21.0 um to the top edge
-Rss_near_bottom 0 vss_near sky130_fd_pr__res_generic_m5 w=3 l=2688 $ VSS, met5 3.0 um, 128 x 21.0 um to the bottom edge
-Css_near vss_near 0 7.567p $ VSS, 127.5 x 59.35 fF
+Rdd_near_top vdd vdd_near sky130_fd_pr__res_generic_m5 w=8.4 l=2688 $ VDD, met5 8.4 um, 128 x 21.0 um to the top edge
+Rdd_near_bottom vdd vdd_near sky130_fd_pr__res_generic_m5 w=8.4 l=2688 $ VDD, met5 8.4 um, 128 x 21.0 um to the bottom edge
+Cdd_near vdd_near 0 4.216p $ VDD, 127.5 x 33.07 fF
+Rss_near_top 0 vss_near sky130_fd_pr__res_generic_m5 w=8.4 l=2688 $ VSS, met5 8.4 um, 128 x 21.0 um to the top edge
+Rss_near_bottom 0 vss_near sky130_fd_pr__res_generic_m5 w=8.4 l=2688 $ VSS, met5 8.4 um, 128 x 21.0 um to the bottom edge
+Css_near vss_near 0 9.388p $ VSS, 127.5 x 73.63 fF
 Xnear vdd_near vss_near vq spad_near vqb_near inj_near vpw_near vdis_near vcas_near rst_n sel col_near pixel
 Ccolumn_near col_near 0 2p $ column wire estimate
 Xother_near col_near vddp 0 othercol

@@ -10,7 +10,7 @@ Xother_select other_source VSS COL VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 n
 * WIRING
 * Each pixel's own wiring on COL and on the follower's source, from the extracted pixel. The
 * pixel's other nets are held while it is not selected, so those couplings go to VSS.
-Ccoupling_other COL other_source 2.05f m={others} $ COL to the follower's source
-Cwire_column COL VSS 5.19f m={others} $ COL to the rest of the pixel
-Cwire_other other_source VSS 2.22f m={others} $ follower's source to the rest of the pixel
+Ccoupling_other COL other_source 0.72f m={others} $ COL to the follower's source
+Cwire_column COL VSS 5.38f m={others} $ COL to the rest of the pixel
+Cwire_other other_source VSS 2.09f m={others} $ follower's source to the rest of the pixel
 .ends

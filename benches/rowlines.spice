@@ -12,7 +12,7 @@ Vrst_in rst_drive 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
 Rrst_in rst_drive rst_logic 1k
 
 * ROW DRIVERS
-* Eight buf_16 in parallel for SEL, whose row carries about 32 pF of select gates.
+* Eight buf_16 in parallel for SEL, whose row carries about 13 pF of select gates.
 Xsel_driver1 sel_logic 0 0 vdd vdd sel_0 sky130_fd_sc_hd__buf_16
 Xsel_driver2 sel_logic 0 0 vdd vdd sel_0 sky130_fd_sc_hd__buf_16
 Xsel_driver3 sel_logic 0 0 vdd vdd sel_0 sky130_fd_sc_hd__buf_16
@@ -32,12 +32,12 @@ Vcolumn column 0 0.4
 * Eight sections of 32 pixels at the drawn 22.0 um pitch. SEL is 1.5 um of
 * metal 3 and RST_N 0.14 um of metal 1, as drawn. Each section carries the
 * wiring capacitance of its 32 pixels on that net in the extracted pixel
-* (13.9 fF a pixel on SEL, 4.8 fF on RST_N) and their gates, sized as in
+* (12.24 fF a pixel on SEL, 4.85 fF on RST_N) and their gates, sized as in
 * cells/follower.spice and cells/storage.spice.
 .subckt sel_section in out column
 Rline in out sky130_fd_pr__res_generic_m3 w=1.5 l=704
-Cwire out 0 445f
-Xgates column out column 0 sky130_fd_pr__nfet_01v8_lvt w=35 l=0.35 nf=7 ad=8.95 as=8.95 pd=43.58 ps=43.58 m=32
+Cwire out 0 392f
+Xgates column out column 0 sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=4.06 as=2.03 pd=29.16 ps=14.58 m=32
 .ends
 .subckt rst_section in out vdd
 Rline in out sky130_fd_pr__res_generic_m1 w=0.14 l=704

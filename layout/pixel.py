@@ -548,7 +548,7 @@ LINE_WIDTH = 0.2
 ROW_LINES = {      # net: (layer, y centre, width)
     "VSS_BOTTOM": ("m1", 0.28, 0.3),
     "INJ": ("m3", 1.8, 1.0),        # 256 Minj gates, about 6.5 pF
-    "SEL": ("m3", 3.45, 1.5),       # 256 select gates, about 32 pF, settled in 30 ns at ff_hot
+    "SEL": ("m3", 3.45, 1.5),       # 256 select gates, about 13 pF, settled in 30 ns at ff_hot
     "RST_N": ("m1", 20.22, 0.14),   # thick-oxide reset gates only, a few ns over the row
     "VSS_TOP": ("m1", 20.72, 0.3),
 }
