@@ -132,39 +132,42 @@ too.
 
 ## Array requirements
 
-The pixel relies on the imager's array bias generator, which is not part of
-the IP. The bench's generator (benches/biasgen.spice) shows one way to build
-it, and the figures above assume the following.
+The pixel abuts into an array of 256 by 256 at its 22.0 um by 21.0 um pitch,
+so a row line is 5632 um and a column line 5376 um long. doc/layout.md gives
+every line's layer, width, resistance and capacitance. The array's periphery
+and bias generator are not part of the IP. The bench's generator
+(benches/biasgen.spice) and row drivers show one way to build them, and the
+figures above assume the following.
 
+- VDD and VSS are a mesh of metal 5 columns (8.4 um in every pixel) and
+  metal 4 rows, which the chip's supply ring feeds from all four sides of the
+  array.
+- SEL, RST_N and INJ are driven at one end of each row. The benches use eight
+  sky130_fd_sc_hd__buf_16 in parallel on SEL, one on RST_N and four on INJ.
+- Every bias line runs down its own column from a bus along the array's
+  edge, so a row-wide INJ burst loads each column line with one pixel, as a
+  photon does. The buses carry 1 nF of MIM decoupling on VCAS and VPW and
+  100 pF on VQB and VDIS. A bias line along a row is not allowed.
 - VDIS and VPW come from one reference current, with I_DIS / I_PW = 1/42.5
   (40 nA and 1.7 uA). Diode replicas of Mdis (W 0.6, L 20) and of the
   one-shot's VPW device (W 3, L 4) set the two gate levels. Neither line is
   switched in power-down, since the running sink fits inside the power-down
-  limit and the pixel counts on.
+  limit and the pixel counts on. Both are referred to the generator's ground,
+  so the packet moves by about 0.4% a millivolt of the pixel's own VSS
+  against that ground.
 - VCAS sits at a thick-oxide cascode replica (W 0.84, L 3, 40 nA) stacked on
   a diode that puts the sink's tail node between 0.27 V and 0.44 V. The
-  cascode gates draw about 20 fC from VCAS at every event, so the VCAS source
-  must supply current: 32 uA for a row of 256 firing every 160 ns in test
-  mode, and about 20 nA for every pixel counting at 1 Mcount/s.
-- The VCAS column line is 1 um of metal 2 over the 5.4 mm column. A column
-  whose every pixel counts at 10 Mcount/s draws 59 to 86 uA from it. The
-  bench's diode generator runs its VCAS branch at 289 uA, so that the whole
-  generator draws 323.7 uA at tt and 326.8 uA at ff_hot, within the
-  power-down share of 5 nA a pixel. A source for the whole array counting
-  is not designed (pending row array_vcas_source).
-- The packet moves by about 0.4% a millivolt of the pixel's own VSS, since
-  VDIS and VPW are referred to the generator's ground. With the pixel's 3 um
-  metal 5 columns alone, fed from both ends, a bright column raises the
-  middle pixel's VSS by 4.0 to 6.1 mV, and the bright-column row is missed
-  (see the note Bright column with the drawn VCAS line and supply columns).
-  The mesh's metal 4 rows are not in the benches yet.
-- Every bias line runs down its own column from a bus at the array edge. A
-  row-wide INJ burst then loads each column line with one pixel, as a photon
-  does. The buses carry 1 nF of MIM decoupling on VCAS and VPW and 100 pF on
-  VQB and VDIS for a row of 256 pixels. A bias line along a row is not
-  allowed.
+  cascode gates draw 23 to 33 fC from VCAS at every event over the corners,
+  so a column whose every pixel counts at 10 Mcount/s draws 59 to 86 uA from
+  its 1 um VCAS line. The bench's generator runs its VCAS branch at 289 uA.
+  A source that carries the whole array counting (1.5 to 2.2 mA at 1 Mcount/s
+  in every pixel) within the static share below is not designed (pending
+  row array_vcas_source).
+- The whole generator may draw 328 uA of static current, 5 nA a pixel, which
+  the power-down row holds together with the pixel's own current. The
+  bench's generator draws about 324 uA at tt and 327 uA at ff_hot.
 - VBN comes from replicas of the column source's own stack at 5 uA each.
-- PD acts on the column source only. The pixel has no standby input.
+  PD acts on the column source only. The pixel has no standby input.
 
 ## Readout
 
@@ -186,9 +189,9 @@ rest of each pixel's offset.
 | VQB | bias | about 1.1 V below VQ | quench current near 10 uA |
 | VPW, VDIS | bias | NMOS gate levels | from one reference, I_DIS / I_PW = 1/42.5 |
 | VCAS | bias | about 1.2 V at tt | cascode gate high level |
-| INJ | logic in | 1.8 V | from the burst generator through a row driver |
-| RST_N, SEL | logic in | 1.8 V | RST_N resets while low |
-| COL | analog out | about 0.5 to 1.5 V | |
+| INJ | logic in, row line | 1.8 V | from the burst generator through a row driver |
+| RST_N, SEL | logic in, row lines | 1.8 V | RST_N resets while low; SEL puts the follower on COL |
+| COL | analog out, column line | about 0.5 to 1.5 V | |
 | PD, VBN | column logic in, bias | | PD high powers the column source down |
 
 PD acts on the column source only, and the pixel keeps counting while PD is
@@ -218,8 +221,10 @@ Both install the Python packages that they need. `make bench BENCH=hold
 CORNER=ff_hot` runs any bench at one corner, and `make signoff` runs the whole
 sign-off (CI runs `.ci/run`, which runs the tests, draws the pixel with
 `make layout`, then runs `signoff run` on each configuration in signoff/ and
-prints signoff/pending). `make crossings` runs the crossings of the ranges
-outside CI, and `make plot` redraws doc/pixel_layout.png from the layout.
+prints signoff/pending). `make layout` writes build/gds/pixel.gds and the
+abutted 2 by 2 array, build/gds/array.gds, which signoff/array.toml checks.
+`make crossings` runs the crossings of the ranges outside CI, and `make plot`
+redraws doc/pixel_layout.png and doc/array_layout.png from the layout.
 `make logic`, `make flow` and `make model CORNER=ss_cold` run the burst
 generator's testbench, its OpenROAD flow and the model's fit at one corner.
 Outside CI, `make calibration-array` calibrates a 64 by 64 array of the model
@@ -232,11 +237,11 @@ redraws the datasheet's plots from the last `make signoff` run.
 |---|---|
 | cells | one SPICE subcircuit a block |
 | benches | ngspice decks, the SPAD bench model, the array bias generator, the INJ driver, the model's decks, and the Icarus testbenches of the burst generator and the calibration array |
-| layout | the klayout.db script that draws the pixel, and its plot generator |
+| layout | the klayout.db script that draws the pixel and its 2 by 2 array, and its plot generator |
 | rtl | the burst generator and the real-number pixel model |
 | flow | the stock OpenROAD flow script of the burst generator, its configuration and constraints |
 | noatally | measurement code (step, INL, settling) used by the benches, the model's fit, the logic bench's runner and the gain calibration |
 | tests | pytest cases on synthetic waveforms in tests/cases, planted faults in tests/faults |
 | sweeps | the crossings configuration and the calibration array run, outside CI |
-| signoff | the sign-off configurations (models and the drawn pixel), their locked limits and the pending list |
+| signoff | the sign-off configurations (models, the drawn pixel and the drawn 2 by 2 array), their locked limits and the pending list |
 | doc | datasheet, calibration procedure, design review table, layout, crossings, design notes, the datasheet's plots (written by doc/plots.py) and the layout plot (written by layout/plot.py) |
