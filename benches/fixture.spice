@@ -2,14 +2,16 @@
 
 * SUPPLIES
 * The pixel's own VDD and VQ are measured. The array bias generator runs from
-* its own sources, since it is shared by the whole array, and so do the other
-* pixels' devices lumped in it.
+* its own sources, since it is shared by the whole array, and the other
+* pixels' devices lumped in it take their VDD from a third. Their quench
+* PMOS carry no static current and stay on the generator's VQ, because on a
+* source of their own they raised the hold bench's Newton iterations eight
+* times over.
 Vdd vdd 0 {vdd}
 Vq vq 0 {vq}
 Vdda vdda 0 {vdd}
 Vqa vqa 0 {vq}
 Vddp vddp 0 {vdd}
-Vqp vqp 0 {vq}
 Bneg vneg 0 V = {vq} - 12.7 - 0.01*(temper - 27) - {vex}
 
 * SUPPLY COLUMN
@@ -34,7 +36,7 @@ Vsense_ss vss_pixel vss_line 0
 * Zero-volt sources between each line and the pixel read the pixel's own
 * draw, which the inject bench repeats for the rest of the row.
 .param pw_trim = 0
-Xbias vqa vdda 0 vqb_line vpw_line vdis_line vcas_line vbn vqp vddp biasgen pw_trim={pw_trim}
+Xbias vqa vdda 0 vqb_line vpw_line vdis_line vcas_line vbn vqa vddp biasgen pw_trim={pw_trim}
 Vsense_qb vqb_line vqb 0
 Vsense_pw vpw_line vpw 0
 Vsense_dis vdis_line vdis 0

@@ -30,7 +30,7 @@ Xburst test_en logic_reset inj_near inj busy vdda 0 injdrive burst_count=16
 * columns still stands for 255 of them, 0.4% more load than the row has.
 Xspad_near spad_near vneg trig vss_near spad
 Xcolumn_near xbias.bus_qb xbias.bus_pw xbias.bus_dis xbias.bus_cas vqb_near vpw_near vdis_near vcas_near
-+ vqp vddp 0 biascolumn
++ vqa vddp 0 biascolumn
 Rdd_near_top vdd vdd_near sky130_fd_pr__res_generic_m5 w=3 l=2688 $ VDD, met5 3.0 um, 128 x 21.0 um to the top edge
 Rdd_near_bottom vdd vdd_near sky130_fd_pr__res_generic_m5 w=3 l=2688 $ VDD, met5 3.0 um, 128 x 21.0 um to the bottom edge
 Cdd_near vdd_near 0 2.546p $ VDD, 127.5 x 19.97 fF
