@@ -20,4 +20,4 @@ The lumped pixels were moved off the generator's sources so that the power bench
 
 ## Fix
 
-The quench PMOS stay on the generator's VQ, and only the idle cascodes, which draw 2.6 mA, take their VDD from a source of their own. The shortened hold deck then took 24,166 iterations over 12,029 time points, as before. The generator's static current is unchanged, since the quench PMOS draw none.
+The quench PMOS stay on the generator's VQ, and only the idle cascodes, which draw 2.6 mA, take their VDD from a source of their own. The shortened hold deck then took 24,166 iterations over 12,029 time points, as before. The generator's static current is unchanged, since the quench PMOS draw none. The full hold bench at ff_hot then finished in about 8 minutes, with a droop of 3.50 mV (same command).
