@@ -32,12 +32,12 @@ Vcolumn column 0 0.4
 * Eight sections of 32 pixels at the drawn 22.0 um pitch. SEL is 1.5 um of
 * metal 3 and RST_N 0.14 um of metal 1, as drawn. Each section carries the
 * wiring capacitance of its 32 pixels on that net in the extracted pixel
-* (12.24 fF a pixel on SEL, 4.85 fF on RST_N) and their gates, sized as in
+* (12.34 fF a pixel on SEL, 4.85 fF on RST_N) and their gates, sized as in
 * cells/follower.spice and cells/storage.spice.
 .subckt sel_section in out column
 Rline in out sky130_fd_pr__res_generic_m3 w=1.5 l=704
-Cwire out 0 392f
-Xgates column out column 0 sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=4.06 as=2.03 pd=29.16 ps=14.58 m=32
+Cwire out 0 395f
+Xgates column out column 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=4.64 as=2.32 pd=33.16 ps=16.58 m=32
 .ends
 .subckt rst_section in out vdd
 Rline in out sky130_fd_pr__res_generic_m1 w=0.14 l=704

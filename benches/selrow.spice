@@ -17,11 +17,11 @@ Xsection8 line7 SEL OTHER VSS selsection pixels=31
 
 .subckt selsection IN OUT OTHER VSS pixels=32
 * The select gates of the row's other pixels have drain and source on the other columns. Keep
-* their sizes equal to the follower's select switch. The SEL wiring of each pixel (12.24 fF) is
+* their sizes equal to the follower's select switch. The SEL wiring of each pixel (12.34 fF) is
 * the extracted pixel's.
 Rline IN OUT sky130_fd_pr__res_generic_m3 w=1.5 l=704 $ 32 pixels at the 22 um pitch
-Cwire OUT VSS {pixels*12.24e-15}
-Xgates OTHER OUT OTHER VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=2 ad=4.06 as=2.03 pd=29.16 ps=14.58 m={pixels}
+Cwire OUT VSS {pixels*12.34e-15}
+Xgates OTHER OUT OTHER VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=4.64 as=2.32 pd=33.16 ps=16.58 m={pixels}
 .ends
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

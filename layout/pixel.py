@@ -408,7 +408,7 @@ DEVICES = [
     ("Xrst", "pfet_g5v0d10v5", 0.42, 1, 1, ("STORE", "RST_N", "VDD", "VDD")),
     # follower
     ("Xsf", "nfet_01v8_lvt", 3.5, 0.35, 1, ("VDD", "STORE", "FSOURCE", "VSS")),
-    ("Xsel", "nfet_01v8_lvt", 14, 0.35, 2, ("FSOURCE", "SEL", "COL", "VSS")),
+    ("Xsel", "nfet_01v8_lvt", 16, 0.35, 2, ("FSOURCE", "SEL", "COL", "VSS")),
     # matching dummies, every terminal on VSS
     ("DCAS1", "nfet_g5v0d10v5", 0.84, 3, 1, ("VSS", "VSS", "VSS", "VSS")),
     ("DCAS2", "nfet_g5v0d10v5", 0.84, 3, 1, ("VSS", "VSS", "VSS", "VSS")),
