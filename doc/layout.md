@@ -27,8 +27,8 @@ running up the cell.
 - Top left: the steering cascodes with their dummies, the reset device in its
   own thick-oxide n-well on VDD, and the storage node's corner, where the
   cascode drain, the reset drain and the follower gate meet.
-- Top middle: the source follower and the seven 5 um fingers of the select
-  switch.
+- Top middle: the source follower, and above it the select switch's two
+  8 um fingers, which run across the cell to x 20.4 um.
 - Middle: the cascode gate drivers in their n-well on VCAS, then the one-shot's
   delay, latch and output stages as a p row over an n row, with every p and n
   gate pair lined up across one channel. XMclear sits at the left end of the n
@@ -123,17 +123,17 @@ of the whole column. VCAS is 1 um wide for a bright column's event charge.
 
 | Line | Runs | Layer | Width | Position | R over 256 pixels, tt / ss_cold / ff_hot | C over 256 pixels |
 |---|---|---|---|---|---|---|
-| SEL | row | metal 3 | 1.5 um | y 3.45 | 176 / 162 / 180 Ohm | 3.6 pF of wiring, plus the select gates |
-| INJ | row | metal 3 | 1.0 um | y 1.8 | 266 / 252 / 267 Ohm | 2.3 pF of wiring, plus the Minj gates |
+| SEL | row | metal 3 | 1.5 um | y 3.45 | 176 / 162 / 180 Ohm | 3.2 pF of wiring, plus the select gates |
+| INJ | row | metal 3 | 1.0 um | y 1.8 | 266 / 252 / 267 Ohm | 2.4 pF of wiring, plus the Minj gates |
 | RST_N | row | metal 1 | 0.14 um | y 20.22 | 6.9 / 8.4 / 5.9 kOhm | 1.2 pF of wiring, plus the reset gates |
-| COL | column | metal 2 | 0.5 um | x 17.35 | 1.45 / 1.38 / 1.44 kOhm | 2.2 pF of wiring |
-| VCAS | column | metal 2 | 1.0 um | x 3.3 | 694 / 645 / 711 Ohm | 1.7 pF of wiring |
+| COL | column | metal 2 | 0.5 um | x 17.35 | 1.45 / 1.38 / 1.44 kOhm | 1.6 pF of wiring, plus the select switches |
+| VCAS | column | metal 2 | 1.0 um | x 3.3 | 694 / 645 / 711 Ohm | 1.8 pF of wiring |
 | VQ | column | metal 2 | 0.5 um | x 18.4 | 1.45 / 1.38 / 1.44 kOhm | 2.2 pF of wiring |
 | VPW | column | metal 2 | 0.2 um | x 0.6 | 4.1 / 4.4 / 3.8 kOhm | 1.4 pF of wiring |
-| VDIS | column | metal 2 | 0.2 um | x 2.405 | 4.1 / 4.4 / 3.8 kOhm | 1.9 pF of wiring |
+| VDIS | column | metal 2 | 0.2 um | x 2.405 | 4.1 / 4.4 / 3.8 kOhm | 2.0 pF of wiring |
 | VQB | column | metal 2 | 0.2 um | x 19.96 | 4.1 / 4.4 / 3.8 kOhm | 1.2 pF of wiring |
-| VDD | mesh | metal 5 column, metal 4 row | 3.2 um, 1.2 um | x 7.6, y 5.2 | 45.7 Ohm a metal 5 column at ff_hot | |
-| VSS | mesh | metal 5 column, metal 4 row | 3.2 um, 1.5 um | x 16.6, y 0.75 | 45.7 Ohm a metal 5 column at ff_hot | |
+| VDD | mesh | metal 5 column, metal 4 row | 8.4 um, 1.2 um | x 5.2, y 5.2 | 17.8 / 16.1 / 17.7 Ohm a metal 5 column | |
+| VSS | mesh | metal 5 column, metal 4 row | 8.4 um, 1.5 um | x 15.2, y 0.75 | 17.8 / 16.1 / 17.7 Ohm a metal 5 column | |
 
 The resistances are the kit's metal resistors at the drawn width and length
 (`signoff sim signoff/noatally.toml lines --corner tt,ss_cold,ff_hot --samples 0`).
@@ -152,6 +152,12 @@ eight sky130_fd_sc_hd__buf_16 on SEL and one on RST_N at the near end):
 | SEL within 95% of its swing | 30 ns | 9.6 ns | 10.1 ns | 9.6 ns |
 | RST_N within 5% of VSS | 20 ns | 15.9 ns | 18.8 ns | 13.7 ns |
 
+The select switch (W 16 um, L 0.35 um) lies across the top of the cell as
+two 8 um fingers with COL on the inner region, so an unselected pixel puts
+2.3 um2 of diffusion and 16 um of gate edge on the column. SEL drops to its
+gates on metal 2 at x 12.1 um, and the follower's source joins the two outer
+regions on metal 1.
+
 SEL crosses the frontend and the one-shot's input stage on metal 3. Its
 largest couplings to nodes that move at an event are 0.59 fF to busy,
 0.25 fF to DET and 0.11 fF to the delay node, so a select edge during a
@@ -159,8 +165,8 @@ pulse moves the delay node by about 6 mV.
 
 ### Supply mesh
 
-VDD and VSS each have a 3.2 um metal 5 column and a metal 4 row in every
-pixel, joined by two via4 cuts where they cross, so the abutted cells form a
+VDD and VSS each have an 8.4 um metal 5 column and a metal 4 row in every
+pixel, joined by four via4 cuts where they cross, so the abutted cells form a
 mesh that the array's ring feeds from all four sides. The metal 4 rows lie in
 the band under C_D outside the metal 3 row lines, and each drops through
 via3 and via2 to the pixel's own metal 2 supply (VDD at x 10.62 um, y 5.2 um
