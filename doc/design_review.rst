@@ -97,10 +97,12 @@ Review of the plan
        the first counts.
      - serious
      - Msel has Msf's length and at least ten times its W/L. The wake on a
-       readout sequence later brought it to four times (W 14 um), where INL
-       stays within 2% at every corner on the schematic.
+       readout sequence later brought it to about 4.5 times (W 16 um), where
+       INL stays within 2% at every corner and the array bench's count of
+       16 stays within 1 count.
      - ``count`` bench at ss_cold, row ``first_counts``; ``count`` bench,
-       row ``inl``, at every corner
+       row ``inl``, at every corner; ``signoff/array.toml``, row
+       ``array_count_error``
    * - 10
      - Releasing PD in every column at once re-forms every column sink's
        channel from VBN and slows the wake.
@@ -340,7 +342,9 @@ Review of the drawn pixel
        into one, read as 8.6 counts).
      - critical
      - SEL and INJ run along rows on metal 3 and RST_N on metal 1, the
-       column lines on metal 2. The layout script writes an abutted 2 by 2
+       column lines on metal 2. The select edge's kick on STORE leaves an
+       offset of 1.1 to 1.4 counts in the in-window double sample, which
+       the tester's per-pixel offset takes out. The layout script writes an abutted 2 by 2
        array, matched in LVS against cells/array.spice, whose rows and
        columns are separate nets.
      - ``signoff/array.toml``: LVS, row ``array_count_error`` (each pixel
@@ -354,9 +358,13 @@ Review of the drawn pixel
      - INJ is 1 um of metal 3 (266 Ohm over the row at ff_hot). Every row
        and column line in the benches is the kit's metal resistor at the
        drawn layer, width and length, with the extracted pixel's wiring
-       capacitance.
-     - ``inject`` bench at the far pixel of a drawn row (near pixel
-       printed), row ``inject_match``, every corner; ``lines`` bench
+       capacitance. A row-wide injection returns its current through each
+       pixel's own metal 5 VSS column, which grew to 8.4 um once the drawn
+       supply showed the injected step 3.1% short at ss_cold and ff_hot
+       (doc/notes/inject-supply-column.md).
+     - ``inject`` bench at the far pixel of a drawn row, row
+       ``inject_match``, and at the near pixel, row ``inject_match_near``,
+       every corner; ``lines`` bench
    * - 21
      - An avalanche 0.5 to 2 ns after a pulse removes a partial packet.
      - serious
@@ -383,9 +391,14 @@ Review of the drawn pixel
      - In a real readout sequence, wake took 889, 929 and 851 ns against
        1 us, set by 255 select switches of W 35 um on COL.
      - moderate
-     - The wake bench runs the readout sequence through the drawn SEL line,
-       and the select switch is smaller.
-     - ``wake`` bench, row ``wake``, every corner
+     - The wake bench runs the readout sequence through the drawn SEL and
+       COL lines, with the column's other pixels and their extracted
+       wiring. The select switch is W 16 um in two fingers with COL on the
+       inner region. The 500 ns aim is not reached, and after a settled
+       power-down the sequence still takes just over 1 us
+       (doc/notes/wake-readout-sequence.md).
+     - ``wake`` bench, row ``wake``, every corner; row
+       ``wake_after_settled_powerdown``, pending
    * - 25
      - The dead time is stated nowhere.
      - low
@@ -418,11 +431,14 @@ Review of the array plan
      - The supply budget left out the event current; the landed 0.32 um
        supply column dropped about 74 mV at the far pixel.
      - serious
-     - VDD and VSS form a mesh of 3.2 um metal 5 columns and metal 4 rows,
-       fed from all four sides.
+     - VDD and VSS form a mesh of 8.4 um metal 5 columns and metal 4 rows,
+       fed from all four sides. The packet moves by about 0.4% a millivolt
+       of the pixel's own VSS, so a bright column is also judged through
+       the mesh (doc/notes/bright-column-supply-return.md).
      - ``mesh`` bench, row ``supply_mesh_drop`` (2 mV at 1 Mcount/s,
-       10 Mcount/s printed); ``count`` bench's far pixel on its drawn
-       supply column
+       10 Mcount/s printed, and a bright column); ``count`` bench's far
+       pixel behind the mesh's bright-column resistance, row
+       ``vcas_bright_column``
    * - 28
      - The metal 1 row lines did not fit the landed cell, and a 0.15 um SEL
        settled in 171 to 217 ns.

@@ -74,14 +74,25 @@ Each size was put into the follower, the other pixels and the SEL row loads toge
 
 INL sets the smallest switch. Near the reset level Msel's gate and Msf's gate are both at VDD, so Msel is close to saturation whatever its size, and its drop falls as STORE falls. A narrower switch drops more, and the COL steps of the first counts shrink. W 10 um misses the INL row at tt and ff_hot, and W 12 um meets it at ff_hot by 0.07%. Four fingers of 3.5 um with the same COL diffusion gave the same wake but 0.2% more INL than two of 7 um, so the finger width's model bin counts too (count and wake only).
 
+## The drawn switch
+
+The switch is drawn as W 16 um in two 8 um fingers across the top of the cell, with COL on the inner region and SEL on metal 3. W 14 um was drawn first. On the extracted pixel it left the array bench's 16-count pixel 1.02 counts low at ff_hot, against the array row's 1 count, because the first counts near the reset level come out small (`signoff sim signoff/array.toml array --corner ff_hot --samples 0`). W 16 um brought that to 0.91 counts. Extracted figures of the two drawings, same commands as above:
+
+| Switch | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| W 14 um | settle_ns | 800 | | 855 |
+| W 14 um | long_settle_ns | 989 | | 1010 |
+| W 14 um | INL | | 1.19% | 1.51% |
+| W 14 um | array count error | 0.96 | | 1.02 |
+| W 16 um | settle_ns | | | 890 |
+| W 16 um | long_settle_ns | | | 1049 |
+| W 16 um | INL | 1.24% | | |
+| W 16 um | array count error | | | 0.91 |
+
+The README gives the sign-off run's figures at every corner.
+
 ## Where the row stands
 
-The readout sequence meets the 1 us row on the schematic with the W 14 um switch, by 11% at ff_hot. The aim of 500 ns, twice the margin that the design review asks for in finding 24, is out of reach with the select switch alone. With the other pixels' switches shrunk to W 0.42 um, which leaves the column with its wire and the pixels' COL wiring only, the sequence still takes 596, 570 and 660 ns (the W 14 um switch in the follower and the SEL row loads, W 0.42 um in benches/othercol.spice only, same command as the Symptom's schematic run). Of the 3.9 pF left, 1.84 pF is the pixels' COL wiring, and its largest parts in the present drawing are to the follower's source (2.05 fF), to VSS (1.83 fF), to SEL (1.11 fF) and to VQ (0.92 fF). A drawing with less COL wiring a pixel is the next lever.
+The readout sequence meets the 1 us row with the W 16 um switch, with about 11% of margin at ff_hot. The aim of 500 ns, twice the margin that the design review asks for in finding 24, is out of reach with the select switch alone. With the other pixels' switches shrunk to W 0.42 um, which leaves the column with its wire and the pixels' COL wiring only, the sequence still took 596, 570 and 660 ns on the schematic of the W 35 um drawing. The 2 pF column and the pixels' own COL wiring (6.2 fF a pixel in the final drawing, 1.6 pF over the column) then set it, so a lighter column needs less COL wiring a pixel or a faster column source at release, which belongs to the column cell.
 
-After a settled power-down COL starts higher, and the sequence takes 1029 ns at tt and 1057 ns at ff_hot even with the smaller switch. No row judges that case (long_settle_ns is printed only), and none of the sizes tried that keep INL within 2% brings it under 1 us at every corner.
-
-Until the switch is redrawn, the extracted pixels keep the W 35 um switch while the other pixels and the SEL row loads have the new size. In that state the extracted count gives INL of 0.69%, 0.57% and 0.81%, 128 counted and 20 of the first 20 at every corner, and 78.2 mV of column headroom at ss_cold, and the readout sequence takes 847, 830 and 907 ns (1045, 997 and 1075 ns after the settled power-down).
-
-    signoff sim signoff/noatally.toml count wake --corner tt,ss_cold,ff_hot --samples 0 -j 2
-
-The pixel's LVS fails on the switch's size until the redraw, and stands in the pending list. The figures on the extracted pixel wait for the switch to be redrawn, with COL on the inner diffusion, and for SEL to be drawn on metal 3, whose wiring replaces the stand-in in benches/selrow.spice.
+After a settled power-down COL starts higher, because the selected follower has carried it up while the column source was off, and the sequence then takes just over 1 us. The project row wake_after_settled_powerdown holds that case to 1 us and is missed (pending list). Ways out are a small keeper current on COL in power-down, which costs about 1 nA a pixel of the power-down budget for 0.2 uA a column, or a column source that starts with more current. Both belong to the column cell, which is not drawn yet.
