@@ -49,10 +49,10 @@ The pixel is drawn as one cell (layout/pixel.py, doc/layout.md) of 22.0 um by 21
 | VQB | bias | about 1.1 V below VQ | quench current near 10 uA |
 | VPW, VDIS | bias | NMOS gate levels | from one reference, I_DIS / I_PW = 1/42.5 (40 nA and 1.7 uA) |
 | VCAS | bias | about 1.0 to 1.5 V | cascode gate high level, at a replica of the STORE-side cascode |
-| INJ | logic in | 1.8 V | from the burst generator through a row driver |
-| RST_N | logic in | 1.8 V | resets STORE to VDD while low |
-| SEL | logic in | 1.8 V | puts the follower on COL while high |
-| COL | analog out | about 0.35 to 1.5 V | column line, shared by 256 pixels |
+| INJ | logic in, row line | 1.8 V | from the burst generator through a row driver |
+| RST_N | logic in, row line | 1.8 V | resets STORE to VDD while low |
+| SEL | logic in, row line | 1.8 V | puts the follower on COL while high |
+| COL | analog out, column line | about 0.35 to 1.5 V | shared by the 256 pixels of a column |
 | PD, VBN | column logic in, bias | 1.8 V, NMOS gate level | PD high powers the column source down; the pixel keeps counting |
 
 ### Burst generator
@@ -85,7 +85,13 @@ The process corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors 
 
 ## Readout
 
-The select edge moves STORE by 10 to 15 mV through the follower's gate-source capacitance, with no loss of charge, so a frame is read as a difference within one select window: raise SEL, wait for COL to settle, read COL, pulse RST_N low, wait and read COL again. The difference is the count times the gain. COL settles after a change of STORE with a time constant of 63 to 73 ns over the corners (2 pF column, 5 uA source), and after SEL rises it climbs from the column source's floor, so the tester waits 1 us before each reading.
+The select edge moves STORE by 10 to 15 mV through the follower's gate-source capacitance, with no loss of charge, so a frame is read as a difference within one select window: raise SEL, wait for COL to settle, read COL, pulse RST_N low, wait and read COL again. The difference is the count times the gain plus an offset of 1.1 to 1.4 counts, because the reset inside the window removes the select edge's settled kick from the second sample only, and the tester's per-pixel offset takes it out. After SEL rises COL climbs from the column source's floor, so the tester waits 1 us before each reading.
+
+## Array
+
+The pixel abuts into an array of 256 by 256 at its 22.0 um by 21.0 um pitch. SEL and INJ run along each row on metal 3 and RST_N on metal 1, and COL and the bias lines run down each column on metal 2, so no line crosses a neighbour's. VDD and VSS form a mesh of 8.4 um metal 5 columns and metal 4 rows in every pixel, which the chip's supply ring feeds from all four sides. doc/layout.md gives every line's layer, width, resistance and capacitance, and the README lists what the array's periphery and bias generator must provide.
+
+![The 2 by 2 array's metals](array_layout.png)
 
 ## Electrical characteristics
 
@@ -173,7 +179,10 @@ Before the first count the model's COL is 0.5 to 0.8 mV off the transistors', be
 
 ## Limitations
 
-- Column headroom at the crossing of the slow process, the cold end, low supply and low MIM capacitance: COL's lowest level after 128 counts is 19.9 mV above the column source's 0.35 V compliance, against the 50 mV that the sign-off corners keep (78.5 mV at ss_cold). INL there is 0.64% and every count is counted (doc/crossings.md, run 4).
-- The step spread is 2.75% against the 2% stretch goal.
-- The array bias generator is not part of this IP. The bench's diode generator holds one bright column, but a VCAS source for the whole array counting photons is not designed.
-- Antenna and density rules were not run on the pixel.
+- Column headroom at the crossing of the slow process, the cold end, low supply and low MIM capacitance: COL's lowest level after 128 counts was 19.9 mV above the column source's 0.35 V compliance in the crossings' run 4 (revision ed186a9, before the array lines), against the 50 mV that the sign-off corners keep. INL there was 0.64% and every count was counted (doc/crossings.md). The crossings were not run again on the array drawing.
+- After a settled power-down, the readout sequence (SEL moving from a reset-level pixel to a full-scale pixel of another row as PD is released) takes just over 1 us (doc/notes/wake-readout-sequence.md). After a short power-down it meets 1 us.
+- The packet moves by about 0.4% a millivolt of the pixel's own VSS against the bias generator's ground. The whole array counting at 10 Mcount/s raises the middle pixels' VSS by 1.4 to 2.2 mV against the edges (mesh bench), so the gain there depends on the scene by up to about 0.9%.
+- The step spread is above the 2% stretch goal.
+- The array bias generator is not part of this IP. The bench's diode generator holds one bright column within the power-down share, but a VCAS source for the whole array counting photons is not designed, and neither is the step's dependence on many pixels firing within one pulse (design review, finding 30).
+- The column load is simulated as a schematic. It is not drawn yet.
+- Antenna and density rules were not run on the pixel or the array.

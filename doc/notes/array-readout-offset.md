@@ -20,4 +20,4 @@ The note on the storage node kicked by the select edge takes the kick as common 
 
 ## Fix
 
-None in the circuit. The tester's calibration already fits an offset for every pixel from its burst of 0 (Gain calibration, section Calibration table). The bench now does the same with the array's own pixels: the offset comes from the pixel with no events and the step from the pixel with 64, both from the same run. A pixel that reads another pixel's count still misses by at least 16 counts. With that, the worst count error is 0.42, 0.35 and 0.49 counts at tt, ss_cold and ff_hot (extracted array, same command), and the offset itself is printed as offset_counts.
+None in the circuit. The tester's calibration already fits an offset for every pixel from its burst of 0 (Gain calibration, section Calibration table). The bench now does the same with the array's own pixels: the offset comes from the pixel with no events and the step from the pixel with 64, both from the same run. A pixel that reads another pixel's count still misses by at least 16 counts. With that, the worst count error was 0.42, 0.35 and 0.49 counts at tt, ss_cold and ff_hot with the W 35 um select switch (extracted array, same command), and the offset itself is printed as offset_counts. The final drawing's W 16 um switch gives 0.85, 0.79 and 0.90 counts in the sign-off run of revision b52ca09 (`signoff run signoff/array.toml`, from a clean clone). Its worst pixel is the one given 16 avalanches, which reads 15.1 to 15.2 counts, because the first counts near the reset level come out small where the select switch nears saturation (see Wake on a readout sequence). The offset there is 1.33, 1.07 and 1.38 counts.
