@@ -55,34 +55,46 @@ capacitor rather than on the absolute current or the mobility.
 
 The pixel is drawn (doc/layout.md), 22.0 um by 21.0 um (465 um2 in the LVS
 report), with DRC clean in the kit's KLayout deck and in Magic's full rules
-and LVS matching. doc/datasheet.md has the characteristics with their plots.
+and LVS matching. Its lines run along rows and columns and its supplies form
+a mesh, and a 2 by 2 array of abutted pixels is drawn, extracted and matched
+in LVS against a schematic whose rows and columns are separate nets.
+doc/datasheet.md has the characteristics with their plots.
 
 Every figure below comes from the sign-off runs that `.ci/run` made on a clean
-clone of revision ed186a9 with an empty HOME: `signoff run
-signoff/noatally.toml` and `signoff run signoff/pixel.toml`, both SIGNOFF
-PASS. Every bench that instantiates the pixel simulates its extracted netlist,
-so those figures are extracted (marked x). The rearm bench instantiates the
-front end, one-shot, sink and storage on their own and runs on their
-schematics (s), and the read-noise estimate simulates the follower and column
-load alone (s). The model row compares the model (m), fitted at each corner to
-runs of the extracted pixel, with an extracted 128-event count. signoff labels
-the netlist of every row of the models configuration "schematic", but the inl
+clone of revision b52ca09 with an empty HOME (25 min 48 s): `signoff run
+signoff/array.toml` and `signoff run signoff/pixel.toml`, both SIGNOFF PASS,
+and `signoff run signoff/noatally.toml`, SIGNOFF FAIL. Its one failure not on
+the pending list was the planted oversize C_D, which the supply mesh turns
+into a supply short; the next revision lists it as a miss, and the only
+commits after it change signoff/pending and documents. Every bench that
+instantiates the pixel simulates its extracted netlist, so those figures are
+extracted (marked x). The rearm bench instantiates the front end, one-shot,
+sink and storage on their own and runs on their schematics (s), and the
+read-noise estimate simulates the follower and column load alone (s). The
+model row compares the model (m), fitted at each corner to runs of the
+extracted pixel, with an extracted 128-event count. signoff labels the
+netlist of every row of the models configuration "schematic", but the inl
 figures there equal those of the pixel configuration, which names the layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| INL over 0 to 128 counts | 2% of full scale | 0.80% | 0.69% | 0.90% | x | met |
+| INL over 0 to 128 counts | 2% of full scale | 1.24% | 1.07% | 1.38% | x | met |
 | Counted (0.5 to 1.5 median steps) | 128 of 128 | 128 | 128 | 128 | x | met |
-| Step at the storage node | 3.8 to 4.2 mV at tt | 4.00 mV | | | x | met |
-| Step spread, sigma/mean, 30 samples | 4% (stretch 2%) | 2.75% | | | x | met, stretch missed |
-| Injected against photon step | 3% | 2.17% | 2.53% | 2.38% | x | met |
+| Step at the storage node | 3.8 to 4.2 mV at tt | 4.05 mV | | | x | met |
+| Step spread, sigma/mean, 30 samples | 4% (stretch 2%) | 2.74% | | | x | met, stretch missed |
+| Injected against photon step, far pixel of a drawn row | 3% | 2.83% | 2.58% | 2.70% | x | met |
 | Re-arm | 50 ns | 18.1 ns | 20.4 ns | 17.0 ns | s | met |
-| Droop over 100 us, worst of reset and full scale | 4 mV at ff_hot | | | 3.49 mV | x | met |
-| Wake, COL within 2 mV after PD release | 1 us | 657 ns | 597 ns | 583 ns | x | met |
-| Average supply, 1 Mcount/s, 10% readout | 1.2 uA at tt | 0.978 uA | | | x | met |
-| Power-down current | 50 nA at ff_hot | | | 42.3 nA | x | met |
-| Model against transistors, settled COL after 128 counts | 5 mV | 0.11 mV | 0.07 mV | 0.10 mV | m, x | met |
-| Read noise, estimate from .noise and kT/C, two samples | 0.5 mV (stretch) | 0.24 mV | 0.22 mV | 0.26 mV | s | met |
+| Droop over 100 us, worst of reset and full scale | 4 mV at ff_hot | | | 3.38 mV | x | met |
+| Wake, COL within 2 mV after PD release, on the readout sequence | 1 us | 840 ns | 825 ns | 895 ns | x | met |
+| Average supply, 1 Mcount/s, 10% readout | 1.2 uA at tt | 0.983 uA | | | x | met |
+| Power-down current | 50 nA at ff_hot | | | 42.2 nA | x | met |
+| Model against transistors, settled COL after 128 counts | 5 mV | 0.09 mV | 0.02 mV | 0.02 mV | m, x | met |
+| Read noise, estimate from .noise and kT/C, two samples | 0.5 mV (stretch) | 0.25 mV | 0.23 mV | 0.27 mV | s | met |
+
+The wake row runs the readout sequence of a column of 256 pixels: a pixel at
+the reset level is read, the column source is powered down for 1 us, and PD
+is released as SEL moves through the drawn row lines to a pixel at full
+scale in another row, with the column's other pixels on the drawn COL line.
 
 The burst generator (rtl/burst.sv) runs in Icarus and through the stock
 OpenROAD flow, at one corner as its rows set:
@@ -99,32 +111,52 @@ The project's own rows, from the design review:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Packet charge at zero pulse width | 10% of the packet | 2.04% | 3.41% | 0.26% | met |
-| Step near full scale against near reset | 1% | 0.24% | 0.26% | 0.31% | met |
-| Step 160 ns against 100 ns after the last event | 1% at ff_hot | | | 0.05% | met |
-| Step 3 ns or more after re-arm, against 100 ns after | 3% | 1.57% | 1.83% | 0.42% | met |
-| Step 12 ns or more after re-arm, against 100 ns after | 1% | 0.18% | 0.11% | 0.19% | met |
+| Packet charge at zero pulse width | 10% of the packet | 2.05% | 3.31% | 0.10% | met |
+| Step near full scale against near reset | 1% | 0.31% | 0.32% | 0.43% | met |
+| Step 160 ns against 100 ns after the last event | 1% at ff_hot | | | 0.01% | met |
+| Step 3 ns or more after re-arm, against 100 ns after | 3% | 1.51% | 2.06% | 0.70% | met |
+| Step 12 ns or more after re-arm, against 100 ns after | 1% | 0.20% | 0.36% | 0.19% | met |
 | One pulse per avalanche | 1 | 1 | 1 | 1 | met |
-| Step window | 2.8 to 5.6 mV | 4.00 mV | 3.98 mV | 4.26 mV | met |
-| Far pixel of a bright column against a dark one | 1% | 0.13% | 0.08% | 0.37% | met |
-| COL above the column source's 0.35 V compliance | 50 mV | 296 mV | 78.5 mV | 490 mV | met |
+| Step window | 2.8 to 5.6 mV | 4.05 mV | 4.02 mV | 4.32 mV | met |
+| Far pixel of a bright column against a dark one, drawn VCAS line and supply mesh | 1% | 0.32% | 0.28% | 0.87% | met |
+| COL above the column source's 0.35 V compliance | 50 mV | 292 mV | 74.5 mV | 485 mV | met |
 | First 20 counts after reset counted | 20 | 20 | 20 | 20 | met |
-| First step 1 us after PD release, against the column on throughout | 3% | 0.03% | 0.00% | 0.05% | met |
-| Mean step while PD is high | 3.2 to 4.8 mV | 3.94 mV | | 4.19 mV | met |
+| First step 1 us after PD release, against the column on throughout | 3% | 0.02% | 0.02% | 0.02% | met |
+| Mean step while PD is high | 3.2 to 4.8 mV | 3.99 mV | | 4.27 mV | met |
+| Wake on the readout sequence after a settled power-down | 1 us | 1040 ns | 994 ns | 1056 ns | missed, pending |
+| Injected against photon step, near pixel of a drawn row | 3% | 2.33% | 2.67% | 2.72% | met |
+| Power-down current plus the bias generator's share | 50 nA at ff_hot | | | 47.2 nA | met |
+| SEL at the far pixel of a row within 95% | 30 ns | 5.0 ns | 5.4 ns | 5.0 ns | met |
+| RST_N at the far pixel of a row within 5% of VSS | 20 ns | 15.9 ns | 18.8 ns | 13.7 ns | met |
+| Worst supply drop or rise in the mesh, every pixel at 1 Mcount/s | 2 mV | 0.20 mV | 0.16 mV | 0.26 mV | met |
+| Count read from each pixel of the 2 by 2 array, worst error | 1 count | 0.85 | 0.79 | 0.90 | met |
 
-All four planted faults are caught in the same runs: STORE on the routing
-plate fails LVS in the pixel configuration, C_D drawn oversize fails the step
-window, C_D drawn at half its area fails the step at tt, and a 3-bit spacing
-counter in the burst generator fails its testbench. The half-area C_D also
-moves the model's fitted figures: on a clean clone of ed186a9 with its patch
+The mesh bench also prints the whole array at 10 Mcount/s (1.71, 1.37 and
+2.22 mV) and a bright column at that rate among dark ones (0.07 mV at
+ff_hot). The power bench gives the bench generator's static current as
+323.7 uA at tt and 326.8 uA at ff_hot, 4.94 and 4.99 nA a pixel. The array
+row is judged on the extracted 2 by 2 array, whose pixels count 0, 16, 40
+and 64 avalanches and are read through their own SEL onto their own COL; the
+offset comes from the dark pixel and the step from the 64-count pixel, as
+the tester's calibration does with its bursts.
+
+Four of the five planted faults are caught in the same runs: STORE on the
+routing plate fails LVS in the pixel configuration, SEL drawn along the
+column again fails LVS in the array configuration (SEL0 and SEL1 shorted),
+C_D drawn at half its area fails the step at tt, and a 3-bit spacing counter
+in the burst generator fails its testbench. C_D drawn oversize is a listed
+miss: the supply mesh drawn under C_D turns it into a supply short, so its
+step window run cannot extract the pixel
+(doc/notes/fault-oversize-delay-capacitor.md). The half-area C_D also moves
+the model's fitted figures: on a clean clone of ed186a9 with its patch
 applied, `signoff sim signoff/noatally.toml model --corner tt --samples 0`
 fitted a step of 3.12 mV near reset (4.01 mV without it), a step delay of
 17.5 ns (22.1 ns) and a full scale of 407 mV (521 mV), while the model still
 agreed with the transistors (0.06 mV), since it is fitted to the same
-circuit. The
-crossings of the supply, temperature and passive ranges are in
-doc/crossings.md (outside CI), and the tester's calibration of a 64 by 64
-array of the model is in doc/calibration.md.
+circuit. That run was not repeated on the array drawing. The crossings of
+the supply, temperature and passive ranges are in doc/crossings.md (outside
+CI, last run on ed186a9), and the tester's calibration of a 64 by 64 array of
+the model is in doc/calibration.md.
 
 Every row that is not met, and every part not built yet, stands in
 signoff/pending with its reason; a stretch row that is missed is printed there

@@ -95,52 +95,59 @@ The pixel abuts into an array of 256 by 256 at its 22.0 um by 21.0 um pitch. SEL
 
 ## Electrical characteristics
 
-Every figure below comes from the clean-clone CI run of revision ed186a9 (`.ci/run`: `signoff run signoff/noatally.toml` and `signoff run signoff/pixel.toml`, both SIGNOFF PASS) unless the row says otherwise. The column From gives the netlist: x is the extracted pixel, s a schematic (the rearm bench runs the front end, one-shot, sink and storage on their own, and the read-noise estimate the follower and column source alone), m the model. Limits are the specification's, or the project's own where marked (p). The plots are drawn by doc/plots.py (`make plots`) from the run folders of that run and of `make datasheet-sweeps`, and the layout plot by layout/plot.py.
+Every figure below comes from the clean-clone CI run of revision b52ca09 (`.ci/run`: `signoff run` of signoff/array.toml and signoff/pixel.toml, both SIGNOFF PASS, and of signoff/noatally.toml, whose one failure off the pending list was the planted oversize C_D, now a listed miss) unless the row says otherwise. The column From gives the netlist: x is the extracted pixel, s a schematic (the rearm bench runs the front end, one-shot, sink and storage on their own, and the read-noise estimate the follower and column source alone), m the model. Limits are the specification's, or the project's own where marked (p). The plots are drawn by doc/plots.py (`make plots`) from the run folders of that run and of `make datasheet-sweeps` on the same clone, and the layout plots by layout/plot.py.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Unit | From |
 |---|---|---|---|---|---|---|---|
-| Step at the storage node | packet bench, four avalanches after reset | 4.00 | 3.98 | 4.26 | 3.8 to 4.2 at tt | mV | x |
-| Gain at COL | count bench, median step | 3.51 | 3.47 | 3.75 | | mV per count | x |
-| COL after reset (offset) | packet bench, SEL high | 1.093 | 0.871 | 1.317 | | V | x |
+| Step at the storage node | packet bench, four avalanches after reset | 4.05 | 4.02 | 4.32 | 3.8 to 4.2 at tt | mV | x |
+| Gain at COL | count bench, median step | 3.53 | 3.49 | 3.77 | | mV per count | x |
+| COL after reset (offset) | packet bench, SEL high | 1.088 | 0.867 | 1.311 | | V | x |
 | COL swing over 128 counts | count bench | 445 | 441 | 474 | | mV | x |
-| Lowest COL, 128 counts | count bench | 0.646 | 0.428 | 0.840 | 0.40 (p) | V | x |
-| INL over 0 to 128 counts | count bench | 0.80 | 0.69 | 0.90 | 2 | % of full scale | x |
-| Step near full scale against near reset | count bench | 0.24 | 0.26 | 0.31 | 1 (p) | % | x |
-| Step spread, sigma over mean | packet bench, 30 mismatch samples | 2.75 | | | 4 (stretch 2) | % | x |
-| Injected against photon step | inject bench, 16 of each | 2.17 | 2.53 | 2.38 | 3 | % | x |
+| Lowest COL, 128 counts | count bench | 0.642 | 0.425 | 0.835 | 0.40 (p) | V | x |
+| INL over 0 to 128 counts | count bench | 1.24 | 1.07 | 1.38 | 2 | % of full scale | x |
+| Step near full scale against near reset | count bench | 0.31 | 0.32 | 0.43 | 1 (p) | % | x |
+| Step spread, sigma over mean | packet bench, 30 mismatch samples | 2.74 | | | 4 (stretch 2) | % | x |
+| Injected against photon step, far pixel of a row | inject bench, 16 of each | 2.83 | 2.58 | 2.70 | 3 | % | x |
+| Injected against photon step, near pixel of a row | inject bench | 2.33 | 2.67 | 2.72 | 3 (p) | % | x |
 | SPAD re-arm after an avalanche | rearm bench | 18.1 | 20.4 | 17.0 | 50 | ns | s |
-| Packet pulse width | packet_width bench | 20.1 | 22.8 | 18.9 | | ns | x |
-| Step 3 ns or more after re-arm, against 100 ns after | spacing bench | 1.57 | 1.83 | 0.42 | 3 (p) | % | x |
-| COL within 2 mV after PD release | wake bench | 657 | 597 | 583 | 1000 | ns | x |
-| First step 1 us after PD release, against the column on throughout | wake bench | 0.03 | 0.00 | 0.05 | 3 (p) | % | x |
-| Droop over 100 us, worst of reset and full scale | hold bench | | | 3.49 | 4 at ff_hot | mV | x |
-| Average supply current, 1 Mcount/s, 10% readout | power bench | 0.978 | | 1.093 | 1.2 at tt | uA | x |
-| Power-down current | power bench, PD high | 39.8 | | 42.3 | 50 at ff_hot | nA | x |
-| Read noise, estimate from .noise and kT/C | two samples and two resets | 0.24 | 0.22 | 0.26 | 0.5 (stretch) | mV rms | s |
-| Model against transistors, settled COL after 128 counts | model bench | 0.11 | 0.07 | 0.10 | 5 | mV | m, x |
+| Step 3 ns or more after re-arm, against 100 ns after | spacing bench | 1.51 | 2.06 | 0.70 | 3 (p) | % | x |
+| COL within 2 mV after PD release, readout sequence | wake bench, 1 us of power-down | 840 | 825 | 895 | 1000 | ns | x |
+| The same after a settled power-down | wake bench | 1040 | 994 | 1056 | 1000 (p), missed | ns | x |
+| First step 1 us after PD release, against the column on throughout | wake bench | 0.02 | 0.02 | 0.02 | 3 (p) | % | x |
+| Droop over 100 us, worst of reset and full scale | hold bench | | | 3.38 | 4 at ff_hot | mV | x |
+| Average supply current, 1 Mcount/s, 10% readout | power bench | 0.983 | | 1.091 | 1.2 at tt | uA | x |
+| Power-down current | power bench, PD high | 39.8 | | 42.2 | 50 at ff_hot | nA | x |
+| Power-down current with the bias generator's share | power bench, 65,536 pixels | 44.7 | | 47.2 | 50 at ff_hot (p) | nA | x |
+| Read noise, estimate from .noise and kT/C | two samples and two resets | 0.25 | 0.23 | 0.27 | 0.5 (stretch) | mV rms | s |
+| Model against transistors, settled COL after 128 counts | model bench | 0.09 | 0.02 | 0.02 | 5 | mV | m, x |
+| Count read from each pixel of the 2 by 2 array, worst error | array bench | 0.85 | 0.79 | 0.90 | 1 (p) | count | x (array) |
+| Worst supply drop in the mesh, every pixel at 1 Mcount/s | mesh bench | 0.20 | 0.16 | 0.26 | 2 (p) | mV | x, mesh |
+| The same at 10 Mcount/s | mesh bench | 1.71 | 1.37 | 2.22 | | mV | x, mesh |
+| SEL at the far pixel of a row within 95% | rowlines bench | 5.0 | 5.4 | 5.0 | 30 (p) | ns | s (lines) |
+| RST_N at the far pixel of a row within 5% of VSS | rowlines bench | 15.9 | 18.8 | 13.7 | 20 (p) | ns | s (lines) |
 | Cell size | layout/pixel.py | 22.0 by 21.0 (465 um2) | | | | um | layout |
 
-The power-down current is mostly the sink's own 40 nA, which runs on so that the pixel keeps counting while PD is high. ngspice puts its minimum conductance (1 pS) across every junction. The model bench's fit at tt finds 1.75 pA leaving STORE at the reset level, about what that conductance alone draws at 1.8 V, so the droop figure is somewhat pessimistic.
+The power-down current is mostly the sink's own 40 nA, which runs on so that the pixel keeps counting while PD is high. ngspice puts its minimum conductance (1 pS) across every junction. The model bench's fit at tt finds 1.74 pA leaving STORE at the reset level, about what that conductance alone draws at 1.8 V, so the droop figure is somewhat pessimistic.
 
 ![Count staircase and INL](count.png)
 
 ![Storage droop at ff_hot](droop.png)
 
-![COL after power-down release](wake.png)
+![COL after power-down release on the readout sequence](wake.png)
 
 ## Gain and offset before calibration
 
-The gain at the storage node is the step per count. Over the three corners it runs from 3.98 to 4.26 mV (mean 4.08 mV), and over mismatch its sigma is 2.75% of its 3.99 mV mean at tt (30 samples of the packet bench in the CI run). The follower's gain of 0.85 takes it to 3.47 to 3.75 mV per count at COL. The offset, COL after reset, follows VDD: 0.871 V at ss_cold, 1.093 V at tt and 1.317 V at ff_hot, with a sigma of 6.2 mV over the same 30 mismatch samples at tt (mean 1.095 V).
+The gain at the storage node is the step per count. Over the three corners it runs from 4.02 to 4.32 mV (mean 4.13 mV), and over mismatch its sigma is 2.74% of its 4.04 mV mean at tt (30 samples of the packet bench in the CI run). The follower's gain of about 0.87 takes it to 3.49 to 3.77 mV per count at COL. The offset, COL after reset, follows VDD: 0.867 V at ss_cold, 1.088 V at tt and 1.311 V at ff_hot, with a sigma of 5.8 mV over the same 30 mismatch samples at tt (mean 1.089 V). The in-window double sample adds 1.1 to 1.4 counts to every pixel's offset (see Readout).
 
-The delay threshold sets its trip with an NMOS against a load gated by the pulse, so the step holds over temperature and follows the supply in part. At tt the packet bench (`make datasheet-sweeps` at revision ed186a9, extracted pixel) gave:
+The delay threshold sets its trip with an NMOS against a load gated by the pulse, so the step holds over temperature and follows the supply in part. At tt the packet bench (`make datasheet-sweeps` on the clean clone of revision b52ca09, extracted pixel) gave:
 
 | Condition | Step (mV) | COL after reset (V) |
 |---|---|---|
-| -40 C, 1.8 V | 4.05 | 1.060 |
-| 27 C, 1.8 V | 4.00 | 1.093 |
-| 105 C, 1.8 V | 3.87 | 1.126 |
-| 27 C, 1.62 V | 3.95 | 0.931 |
-| 27 C, 1.98 V | 4.18 | 1.257 |
+| -40 C, 1.8 V | 4.10 | 1.056 |
+| 27 C, 1.8 V | 4.05 | 1.088 |
+| 105 C, 1.8 V | 3.92 | 1.121 |
+| 27 C, 1.62 V | 3.99 | 0.926 |
+| 27 C, 1.98 V | 4.23 | 1.252 |
 
 That is about -0.03%/K over temperature and +16%/V over supply, so gain calibration must be made at the operating supply.
 
@@ -156,26 +163,28 @@ After calibration the residual is what a straight line through the bursts leaves
 
 ## Behavioural model
 
-rtl/pixel_model.sv is a real-number SystemVerilog model of the pixel from its events to COL. It models the step per event as a linear function of the storage level, the reset level, the step's delay to the end of the pulse, a leakage that depends on the level, the follower's transfer with its curvature near the reset level, the column's settling, and clipping at the sink's and the column source's limits. Its defaults are the typical corner's fit, and a per-pixel gain is set by overriding STEP_MV.
+rtl/pixel_model.sv is a real-number SystemVerilog model of the pixel from its events to COL. It models the step per event as a linear function of the storage level, the reset level, the step's delay to the end of the pulse, a leakage that depends on the level, the follower's transfer with its curvature near the reset level, the column's settling, and clipping at the sink's and the column source's limits. Its defaults are a typical corner's fit, and a per-pixel gain is set by overriding STEP_MV.
 
 The model bench (`signoff sim signoff/noatally.toml model --corner C`) fits the parameters at each corner from short runs of the extracted pixel (steps near reset and near full scale, the storage leakage at two levels, the follower's DC transfer), runs the model in Icarus for 128 events, runs the transistor count at the same corner, and prints the difference of the settled COL after 128 counts.
 
-The fitted figures of the CI run of ed186a9 (model, fitted to the extracted pixel at each corner):
+The fitted figures of the CI run of b52ca09 (model, fitted to the extracted pixel at each corner):
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
 | STORE after reset | 1.805 | 1.623 | 1.987 | V |
-| Step near reset | 4.007 | 3.992 | 4.271 | mV |
-| Step change at full scale | -0.43 | -0.46 | -0.48 | % |
-| Step delay after the event | 22.1 | 25.6 | 20.7 | ns |
-| Leakage out of STORE, at reset and at full scale | 1.75, 0.74 | 1.39, 0.49 | 3.35, 1.65 | pA |
-| Follower gain at the reset level | 0.851 | 0.855 | 0.849 | |
-| Column settling time constant, at reset and at full scale | 66, 70 | 62, 67 | 70, 74 | ns |
-| Settled COL after 128 counts, model | 0.6455 | 0.4278 | 0.8382 | V |
-| Settled COL after 128 counts, transistors | 0.6454 | 0.4277 | 0.8381 | V |
-| Difference (limit 5 mV) | 0.11 | 0.07 | 0.10 | mV |
+| Step near reset | 4.054 | 4.029 | 4.334 | mV |
+| Step change at full scale | -0.44 | -0.43 | -0.59 | % |
+| Step delay after the event | 22.5 | 26.1 | 21.2 | ns |
+| Leakage out of STORE, at reset and at full scale | 1.74, 0.73 | 1.38, 0.49 | 3.35, 1.67 | pA |
+| Follower gain at the reset level | 0.820 | 0.821 | 0.812 | |
+| Column settling time constant, at reset and at full scale | 53, 53 | 48, 48 | 58, 59 | ns |
+| Settled COL after 128 counts, model | 0.6397 | 0.4232 | 0.8308 | V |
+| Settled COL after 128 counts, transistors | 0.6398 | 0.4232 | 0.8308 | V |
+| Difference (limit 5 mV) | 0.09 | 0.02 | 0.02 | mV |
 
-Before the first count the model's COL is 0.5 to 0.8 mV off the transistors', because the follower's gain falls within 50 mV of the reset level, where the select switch nears saturation.
+The model's defaults in rtl/pixel_model.sv are still the typical corner's fit of revision ed186a9 (follower gain 0.851, column settling 66 to 70 ns), which the calibration array run uses. The model row fits its parameters anew at every corner, so it does not depend on them.
+
+Before the first count the model's COL is 1.1 to 1.3 mV off the transistors', because the follower's gain falls within 50 mV of the reset level, where the select switch nears saturation.
 
 ## Limitations
 

@@ -143,13 +143,13 @@ wiring capacitance on the net, couplings included (`signoff extract
 signoff/pixel.toml pixel`, the `Cw` lines of build/extracted/pixel.spice).
 The benches build their lines from the same layer, width and length.
 
-The row lines settle well inside their budgets
-(`signoff sim signoff/noatally.toml rowlines --corner tt,ss_cold,ff_hot --samples 0`,
-eight sky130_fd_sc_hd__buf_16 on SEL and one on RST_N at the near end):
+The row lines settle inside their budgets (rowlines bench in the sign-off
+run of revision b52ca09, eight sky130_fd_sc_hd__buf_16 on SEL and one on
+RST_N at the near end):
 
 | Row line, far pixel | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| SEL within 95% of its swing | 30 ns | 9.6 ns | 10.1 ns | 9.6 ns |
+| SEL within 95% of its swing | 30 ns | 5.0 ns | 5.4 ns | 5.0 ns |
 | RST_N within 5% of VSS | 20 ns | 15.9 ns | 18.8 ns | 13.7 ns |
 
 The select switch (W 16 um, L 0.35 um) lies across the top of the cell as
@@ -180,8 +180,11 @@ with every pixel drawing that current and the middle row selected (the
 follower's 5 uA in every column), with the kit's metal 4 and metal 5
 resistors at the corner. The row supply_mesh_drop holds the worst pixel's
 VDD drop or VSS rise within 2 mV at 1 Mcount/s; the same figures at
-10 Mcount/s are printed. The README gives the figures of the last sign-off
-run.
+10 Mcount/s and for one bright column among dark ones are printed. In the
+sign-off run of revision b52ca09 the worst pixel moved 0.20, 0.16 and
+0.26 mV at tt, ss_cold and ff_hot, 1.71, 1.37 and 2.22 mV at 10 Mcount/s,
+and a bright column at 10 Mcount/s moved its own middle pixel by 0.07 mV at
+ff_hot.
 
 ### Ports
 
@@ -206,6 +209,13 @@ doc/array_layout.png shows the array's metals and the cell boundaries.
 
 ## Checks
 
+`signoff run signoff/array.toml` checks the 2 by 2 array: DRC in both
+decks, LVS against cells/array.spice, and the array row on the extracted
+array, which counts 0, 16, 40 and 64 avalanches into its pixels and reads
+each one through its own SEL onto its own COL. The planted fault
+tests/faults/sel_along_column.patch draws SEL along the column again, which
+one pixel's LVS passes and the array's LVS fails (SEL0 and SEL1 shorted).
+
 `signoff run signoff/pixel.toml` checks the drawn pixel: DRC with the kit's
 KLayout deck and Magic's full rules, LVS with Magic and netgen, the extracted
 wiring, and the inl row on the extracted pixel at tt, ss_cold and ff_hot. The
@@ -221,4 +231,7 @@ storage on their own, so it runs on their schematics, which have lost their
 estimated wire loads.
 
 The planted layout fault (tests/faults/store_on_routing_plate.patch) puts
-STORE on the plate that faces the routing, and LVS catches it.
+STORE on the plate that faces the routing, and LVS catches it. The planted
+oversize C_D (tests/faults/delay_capacitor_oversize.patch) now runs into the
+metal 4 VDD row under C_D and shorts the supplies, so it stands as a listed
+miss until C_D has room to grow.

@@ -4,7 +4,7 @@ The inject bench now drives INJ along the drawn row (5632 um of 1 um metal 3 in 
 
 ## Symptom
 
-inject_match (3%) is missed at ss_cold and ff_hot and met at tt with no margin. All figures are from the extracted pixel, `signoff sim signoff/noatally.toml inject --corner C --samples 0`.
+With 3 um metal 5 supply columns, inject_match (3%) was missed at ss_cold and ff_hot and met at tt with no margin. All figures are from the extracted pixel, `signoff sim signoff/noatally.toml inject --corner C --samples 0`.
 
 | Corner | Far pixel, before | Far pixel | Near pixel | Injected step, far | Photon step, far |
 |---|---|---|---|---|---|
@@ -36,4 +36,12 @@ Attempt 1, kept: the SPAD model's well capacitance (50 fF) faced the bench's gro
 
 Attempt 2, not kept: 2 nF of edge-bus decoupling on VCAS and VPW instead of 1 nF (1000 um square MIMs in a scratch copy of the generator, same command) gave 2.99% (far) and 3.06% (near) at ss_cold, against 3.13% and 3.21%. The bus dip is no longer the main term.
 
-Not fixed. The rest of the rise comes from the quench current and the SPAD junction's charge, which reach VSS only through Minj, and from the pixel's sensitivity to its VSS. A mesh with its metal 4 rows sized and modelled, or a packet that follows the local ground, would each need a design change and its own review. Until then inject_match is missed in sign-off at ss_cold and ff_hot, and met at tt with 0.002% to spare.
+Attempt 3, kept: the metal 5 supply columns of the drawing grew from 3.2 to 8.4 um, with four via4 cuts to each metal 4 row. For a row-wide injection every column of the row carries its own pixel's current alone, so the mesh's metal 4 rows do not help and the column's width is the lever. The near pixel's supply columns in the bench follow the drawing too. In the sign-off run of revision b52ca09 (`signoff run signoff/noatally.toml` from a clean clone), with the final drawing's select switch and wiring, the match was:
+
+| Corner | Far pixel | Near pixel |
+|---|---|---|
+| tt | 2.83% | 2.33% |
+| ss_cold | 2.58% | 2.67% |
+| ff_hot | 2.70% | 2.72% |
+
+Both pixels meet the 3% row at every corner (rows inject_match and inject_match_near), with less margin than the 2.17 to 2.53% before the drawn lines. The remaining cause is the pixel's sensitivity to its own VSS and the coupling of hit_b onto the timeout node, which only injected events reach.
