@@ -68,7 +68,7 @@ The pixel is drawn as one cell (layout/pixel.py, doc/layout.md) of 22.0 um by 21
 
 A burst starts 4 clocks after TEST_EN rises, and only if TEST_EN was seen low since reset, so a reset or power-up with TEST_EN held high fires nothing. COUNT = 0 fires nothing and leaves BUSY low. TEST_EN falling stops a burst within 3 clocks, and INJ stays low.
 
-The generator has 17 flip-flops. Through the stock OpenROAD flow with sky130_fd_sc_hd at 100 MHz and a 5% derate on cells and wires, its worst setup slack is 3.05 ns (ss, -40 C, 1.60 V) and its worst hold slack 0.17 ns (ff, -40 C, 1.95 V), with no detailed-routing violation (CI run of ed186a9, `python3 flow/run.py`). Its testbench around the pixel model and its reset test in Icarus found no failure and no unknown output in the same run.
+The generator has 17 flip-flops. Through the stock OpenROAD flow with sky130_fd_sc_hd at 100 MHz and a 5% derate on cells and wires, its worst setup slack is 3.05 ns (ss, -40 C, 1.60 V) and its worst hold slack 0.17 ns (ff, -40 C, 1.95 V), with no detailed-routing violation (CI run of b52ca09, `python3 flow/run.py`; the same figures as in the run of ed186a9). Its testbench around the pixel model and its reset test in Icarus found no failure and no unknown output in the same run.
 
 ## Operating conditions
 

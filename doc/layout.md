@@ -108,7 +108,7 @@ build/extracted/pixel.spice):
 | hit_b, busy, timeout | 0.003 fF or less each |
 
 Each of these nodes returns to its level after the event, so none leaves a net
-charge on STORE. STORE's total wiring is 3.8 fF, 2.6 fF of it to VSS.
+charge on STORE. STORE's total wiring was 3.8 fF, 2.6 fF of it to VSS, on the first drawing, and is 5.1 fF with the metal 5 VSS column over C_S.
 
 ## Lines and ports
 
