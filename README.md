@@ -66,7 +66,9 @@ signoff/array.toml` and `signoff run signoff/pixel.toml`, both SIGNOFF PASS,
 and `signoff run signoff/noatally.toml`, SIGNOFF FAIL. Its one failure not on
 the pending list was the planted oversize C_D, which the supply mesh turns
 into a supply short; the next revision lists it as a miss, and the only
-commits after it change signoff/pending and documents. Every bench that
+commits after it change signoff/pending and documents. A clean-clone run of
+74a1da1 then gave SIGNOFF PASS, OPEN (every failure on the pending list) and
+PASS for the three configurations, in 14 min 22 s, with the same figures. Every bench that
 instantiates the pixel simulates its extracted netlist, so those figures are
 extracted (marked x). The rearm bench instantiates the front end, one-shot,
 sink and storage on their own and runs on their schematics (s), and the
