@@ -1,5 +1,6 @@
 rowlines: SEL and RST_N along a drawn row of 256 pixels, far pixel against the driver
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/benches/selrow.spice
 
 Vdd vdd 0 {vdd}
 .csparam supply={vdd}
@@ -29,29 +30,24 @@ Xrst_driver rst_logic 0 0 vdd vdd rst_0 sky130_fd_sc_hd__buf_16
 Vcolumn column 0 0.4
 
 * ROW LINES
-* Eight sections of 32 pixels at the drawn 22.0 um pitch. SEL is 1.5 um of
-* metal 3 and RST_N 0.14 um of metal 1, as drawn. Each section carries the
-* wiring capacitance of its 32 pixels on that net in the extracted pixel
-* (12.34 fF a pixel on SEL, 4.85 fF on RST_N) and their gates, sized as in
-* cells/follower.spice and cells/storage.spice.
-.subckt sel_section in out column
-Rline in out sky130_fd_pr__res_generic_m3 w=1.5 l=704
-Cwire out 0 395f
-Xgates column out column 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=2 ad=4.64 as=2.32 pd=33.16 ps=16.58 m=32
-.ends
+* Eight sections of 32 pixels at the drawn 22.0 um pitch. SEL is the wake
+* bench's row line section (benches/selrow.spice). RST_N is 0.14 um of
+* metal 1, as drawn, and each section carries the wiring capacitance of its
+* 32 pixels on it in the extracted pixel (4.85 fF a pixel) and their reset
+* gates, sized as in cells/storage.spice.
 .subckt rst_section in out vdd
 Rline in out sky130_fd_pr__res_generic_m1 w=0.14 l=704
 Cwire out 0 155f
 Xgates vdd out vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32
 .ends
-Xsel1 sel_0 sel_1 column sel_section
-Xsel2 sel_1 sel_2 column sel_section
-Xsel3 sel_2 sel_3 column sel_section
-Xsel4 sel_3 sel_4 column sel_section
-Xsel5 sel_4 sel_5 column sel_section
-Xsel6 sel_5 sel_6 column sel_section
-Xsel7 sel_6 sel_7 column sel_section
-Xsel8 sel_7 sel_far column sel_section
+Xsel1 sel_0 sel_1 column 0 selsection
+Xsel2 sel_1 sel_2 column 0 selsection
+Xsel3 sel_2 sel_3 column 0 selsection
+Xsel4 sel_3 sel_4 column 0 selsection
+Xsel5 sel_4 sel_5 column 0 selsection
+Xsel6 sel_5 sel_6 column 0 selsection
+Xsel7 sel_6 sel_7 column 0 selsection
+Xsel8 sel_7 sel_far column 0 selsection
 Xrst1 rst_0 rst_1 vdd rst_section
 Xrst2 rst_1 rst_2 vdd rst_section
 Xrst3 rst_2 rst_3 vdd rst_section

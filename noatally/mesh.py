@@ -22,7 +22,6 @@ COLUMNS = 256
 # figure suffix: events a microsecond in every pixel, more in the middle
 # column alone, and whether the middle row is selected
 CASES = {"": (1, 0, 1), "_10m": (10, 0, 1), "_bright": (0, 10, 0)}
-BRIGHT_RATE = 10
 ROW_LAYER = "m4"
 COLUMN_LAYER = "m5"
 CURRENTS = ("vdd_idle", "vdd_counting", "vdd_selected", "vss_idle", "vss_counting", "vss_selected")
@@ -195,7 +194,7 @@ def bench(folder):
     for net in nets:
         tag = net.name.lower()
         rise = figures[f"{'vdd_drop' if net.name == 'VDD' else 'vss_rise'}_bright_mv"] * 1e-3
-        half_column = (ROWS - 1) / 2 * (net.idle + BRIGHT_RATE * net.event)
+        half_column = (ROWS - 1) / 2 * (net.idle + CASES["_bright"][1] * net.event)
         figures[f"{tag}_bright_ohm"] = rise / half_column
     return figures
 

@@ -176,8 +176,9 @@ figures above assume the following.
 - VDD and VSS are a mesh of metal 5 columns (8.4 um in every pixel) and
   metal 4 rows, which the chip's supply ring feeds from all four sides of the
   array.
-- SEL, RST_N and INJ are driven at one end of each row. The benches use eight
-  sky130_fd_sc_hd__buf_16 in parallel on SEL, one on RST_N and four on INJ.
+- SEL, RST_N and INJ are driven at one end of each row. The rowlines bench
+  uses eight sky130_fd_sc_hd__buf_16 in parallel on SEL and one on RST_N, the
+  wake bench a single buf_16 on each SEL, and the inject bench four on INJ.
 - Every bias line runs down its own column from a bus along the array's
   edge, so a row-wide INJ burst loads each column line with one pixel, as a
   photon does. The buses carry 1 nF of MIM decoupling on VCAS and VPW and
