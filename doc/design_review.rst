@@ -395,7 +395,8 @@ Review of the drawn pixel
        COL lines, with the column's other pixels and their extracted
        wiring. The select switch is W 16 um in two fingers with COL on the
        inner region. The 500 ns aim is not reached, and after a settled
-       power-down the sequence still takes just over 1 us
+       power-down the sequence still takes just over 1 us on the bench's
+       column of 2 pF of wire plus the 256 pixels' own COL load
        (doc/notes/wake-readout-sequence.md).
      - ``wake`` bench, row ``wake``, every corner; row
        ``wake_after_settled_powerdown``, pending

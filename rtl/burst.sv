@@ -68,6 +68,11 @@ endmodule
 
 // Co-simulation wrapper with one input and one output vector, since the
 // d_cosim port mapping does not keep scalar port order.
+// Drive the wrapper's inputs with no unknown level: the clock from d_osc, for
+// example, and the other inputs through adc_bridge with in_low equal to
+// in_high. ngspice passes an unknown level on to the simulator, where 0 to X
+// and X to 1 are two rising edges, so each rising clock edge counts twice
+// and the pulses of a burst come 8 clocks apart instead of 16.
 module burst_cosim (
     input  logic [10:0] stimulus,  // clk, rst_n, test_en, count[7:0]
     output logic [1:0]  response   // inj, busy

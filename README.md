@@ -72,8 +72,10 @@ PASS for the three configurations, in 14 min 22 s, with the same figures. Every 
 instantiates the pixel simulates its extracted netlist, so those figures are
 extracted (marked x). The rearm bench instantiates the front end, one-shot,
 sink and storage on their own and runs on their schematics (s), and the
-read-noise estimate simulates the follower and column load alone (s). The
-model row compares the model (m), fitted at each corner to runs of the
+read-noise estimate simulates the selected follower and the column load on
+their schematics (s), on the wake row's column (below) with its wire lumped
+at COL, and takes kT/C at C_S = 200 fF at every corner. The model row
+compares the model (m), fitted at each corner to runs of the
 extracted pixel, with an extracted 128-event count. signoff labels the
 netlist of every row of the models configuration "schematic", but the inl
 figures there equal those of the pixel configuration, which names the layout.
@@ -87,16 +89,21 @@ figures there equal those of the pixel configuration, which names the layout.
 | Injected against photon step, far pixel of a drawn row | 3% | 2.83% | 2.58% | 2.70% | x | met |
 | Re-arm | 50 ns | 18.1 ns | 20.4 ns | 17.0 ns | s | met |
 | Droop over 100 us, worst of reset and full scale | 4 mV at ff_hot | | | 3.38 mV | x | met |
-| Wake, COL within 2 mV after PD release, on the readout sequence | 1 us | 840 ns | 825 ns | 895 ns | x | met |
+| Wake, COL within 2 mV after PD release, on the readout sequence, column of 2 pF of wire plus the 256 pixels' own COL load | 1 us | 840 ns | 825 ns | 895 ns | x | met |
 | Average supply, 1 Mcount/s, 10% readout | 1.2 uA at tt | 0.983 uA | | | x | met |
 | Power-down current | 50 nA at ff_hot | | | 42.2 nA | x | met |
 | Model against transistors, settled COL after 128 counts | 5 mV | 0.09 mV | 0.02 mV | 0.02 mV | m, x | met |
-| Read noise, estimate from .noise and kT/C, two samples | 0.5 mV (stretch) | 0.25 mV | 0.23 mV | 0.27 mV | s | met |
+| Read noise, estimate from .noise and kT/C at C_S = 200 fF, two samples, same column | 0.5 mV (stretch) | 0.25 mV | 0.23 mV | 0.27 mV | s | met |
 
 The wake row runs the readout sequence of a column of 256 pixels: a pixel at
 the reset level is read, the column source is powered down for 1 us, and PD
 is released as SEL moves through the drawn row lines to a pixel at full
 scale in another row, with the column's other pixels on the drawn COL line.
+Its column is 2 pF of wire spread along the drawn COL line plus the 256
+pixels' own COL load (their select switches and their COL wiring from the
+extracted pixel), which is heavier than the 2 pF column of the operating
+conditions. The settled-power-down row below assumes the same column, and
+so does the read-noise estimate, with the 2 pF lumped at COL.
 
 The burst generator (rtl/burst.sv) runs in Icarus and through the stock
 OpenROAD flow, at one corner as its rows set:
@@ -125,7 +132,7 @@ The project's own rows, from the design review:
 | First 20 counts after reset counted | 20 | 20 | 20 | 20 | met |
 | First step 1 us after PD release, against the column on throughout | 3% | 0.02% | 0.02% | 0.02% | met |
 | Mean step while PD is high | 3.2 to 4.8 mV | 3.99 mV | | 4.27 mV | met |
-| Wake on the readout sequence after a settled power-down | 1 us | 1040 ns | 994 ns | 1056 ns | missed, pending |
+| Wake on the readout sequence after a settled power-down, column of 2 pF of wire plus the 256 pixels' own COL load | 1 us | 1040 ns | 994 ns | 1056 ns | missed, pending |
 | Injected against photon step, near pixel of a drawn row | 3% | 2.33% | 2.67% | 2.72% | met |
 | Power-down current plus the bias generator's share | 50 nA at ff_hot | | | 47.2 nA | met |
 | SEL at the far pixel of a row within 95% | 30 ns | 5.0 ns | 5.4 ns | 5.0 ns | met |

@@ -68,6 +68,8 @@ The pixel is drawn as one cell (layout/pixel.py, doc/layout.md) of 22.0 um by 21
 
 A burst starts 4 clocks after TEST_EN rises, and only if TEST_EN was seen low since reset, so a reset or power-up with TEST_EN held high fires nothing. COUNT = 0 fires nothing and leaves BUSY low. TEST_EN falling stops a burst within 3 clocks, and INJ stays low.
 
+For co-simulation in ngspice through d_cosim, rtl/burst.sv also holds the wrapper burst_cosim, with one input vector (clk, rst_n, test_en, count[7:0]) and one output vector (inj, busy). Drive the wrapper's inputs with no unknown level, for example the clock from d_osc and the other inputs through adc_bridge with in_low equal to in_high. An unknown level on the clock between 0 and 1 counts as a second rising edge, and the pulses of a burst then come 8 clocks apart instead of 16.
+
 The generator has 17 flip-flops. Through the stock OpenROAD flow with sky130_fd_sc_hd at 100 MHz and a 5% derate on cells and wires, its worst setup slack is 3.05 ns (ss, -40 C, 1.60 V) and its worst hold slack 0.17 ns (ff, -40 C, 1.95 V), with no detailed-routing violation (CI run of b52ca09, `python3 flow/run.py`; the same figures as in the run of ed186a9). Its testbench around the pixel model and its reset test in Icarus found no failure and no unknown output in the same run.
 
 ## Operating conditions
@@ -95,7 +97,7 @@ The pixel abuts into an array of 256 by 256 at its 22.0 um by 21.0 um pitch. SEL
 
 ## Electrical characteristics
 
-Every figure below comes from the clean-clone CI run of revision b52ca09 (`.ci/run`: `signoff run` of signoff/array.toml and signoff/pixel.toml, both SIGNOFF PASS, and of signoff/noatally.toml, whose one failure off the pending list was the planted oversize C_D, now a listed miss) unless the row says otherwise. The column From gives the netlist: x is the extracted pixel, s a schematic (the rearm bench runs the front end, one-shot, sink and storage on their own, and the read-noise estimate the follower and column source alone), m the model. Limits are the specification's, or the project's own where marked (p). The plots are drawn by doc/plots.py (`make plots`) from the run folders of that run and of `make datasheet-sweeps` on the same clone, and the layout plots by layout/plot.py.
+Every figure below comes from the clean-clone CI run of revision b52ca09 (`.ci/run`: `signoff run` of signoff/array.toml and signoff/pixel.toml, both SIGNOFF PASS, and of signoff/noatally.toml, whose one failure off the pending list was the planted oversize C_D, now a listed miss) unless the row says otherwise. The column From gives the netlist: x is the extracted pixel, s a schematic (the rearm bench runs the front end, one-shot, sink and storage on their own, and the read-noise estimate the selected follower and column source on the other pixels' lumped COL load), m the model. Limits are the specification's, or the project's own where marked (p). The plots are drawn by doc/plots.py (`make plots`) from the run folders of that run and of `make datasheet-sweeps` on the same clone, and the layout plots by layout/plot.py.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Unit | From |
 |---|---|---|---|---|---|---|---|
@@ -111,14 +113,14 @@ Every figure below comes from the clean-clone CI run of revision b52ca09 (`.ci/r
 | Injected against photon step, near pixel of a row | inject bench | 2.33 | 2.67 | 2.72 | 3 (p) | % | x |
 | SPAD re-arm after an avalanche | rearm bench | 18.1 | 20.4 | 17.0 | 50 | ns | s |
 | Step 3 ns or more after re-arm, against 100 ns after | spacing bench | 1.51 | 2.06 | 0.70 | 3 (p) | % | x |
-| COL within 2 mV after PD release, readout sequence | wake bench, 1 us of power-down | 840 | 825 | 895 | 1000 | ns | x |
-| The same after a settled power-down | wake bench | 1040 | 994 | 1056 | 1000 (p), missed | ns | x |
+| COL within 2 mV after PD release, readout sequence | wake bench, 1 us of power-down, column of 2 pF of wire plus the 256 pixels' own COL load | 840 | 825 | 895 | 1000 | ns | x |
+| The same after a settled power-down | wake bench, same column | 1040 | 994 | 1056 | 1000 (p), missed | ns | x |
 | First step 1 us after PD release, against the column on throughout | wake bench | 0.02 | 0.02 | 0.02 | 3 (p) | % | x |
 | Droop over 100 us, worst of reset and full scale | hold bench | | | 3.38 | 4 at ff_hot | mV | x |
 | Average supply current, 1 Mcount/s, 10% readout | power bench | 0.983 | | 1.091 | 1.2 at tt | uA | x |
 | Power-down current | power bench, PD high | 39.8 | | 42.2 | 50 at ff_hot | nA | x |
 | Power-down current with the bias generator's share | power bench, 65,536 pixels | 44.7 | | 47.2 | 50 at ff_hot (p) | nA | x |
-| Read noise, estimate from .noise and kT/C | two samples and two resets | 0.25 | 0.23 | 0.27 | 0.5 (stretch) | mV rms | s |
+| Read noise, estimate from .noise and kT/C | two samples and two resets, column of 2 pF of wire (lumped at COL) plus the 256 pixels' own COL load, kT/C at C_S = 200 fF at every corner | 0.25 | 0.23 | 0.27 | 0.5 (stretch) | mV rms | s |
 | Model against transistors, settled COL after 128 counts | model bench | 0.09 | 0.02 | 0.02 | 5 | mV | m, x |
 | Count read from each pixel of the 2 by 2 array, worst error | array bench | 0.85 | 0.79 | 0.90 | 1 (p) | count | x (array) |
 | Worst supply drop in the mesh, every pixel at 1 Mcount/s | mesh bench | 0.20 | 0.16 | 0.26 | 2 (p) | mV | x, mesh |
@@ -133,7 +135,7 @@ The power-down current is mostly the sink's own 40 nA, which runs on so that the
 
 ![Storage droop at ff_hot](droop.png)
 
-![COL after power-down release on the readout sequence](wake.png)
+![COL after power-down release on the readout sequence, column of 2 pF of wire plus the 256 pixels' own COL load](wake.png)
 
 ## Gain and offset before calibration
 
@@ -189,7 +191,7 @@ Before the first count the model's COL is 1.1 to 1.3 mV off the transistors', be
 ## Limitations
 
 - Column headroom at the crossing of the slow process, the cold end, low supply and low MIM capacitance: COL's lowest level after 128 counts was 19.9 mV above the column source's 0.35 V compliance in the crossings' run 4 (revision ed186a9, before the array lines), against the 50 mV that the sign-off corners keep. INL there was 0.64% and every count was counted (doc/crossings.md). The crossings were not run again on the array drawing.
-- After a settled power-down, the readout sequence (SEL moving from a reset-level pixel to a full-scale pixel of another row as PD is released) takes just over 1 us (doc/notes/wake-readout-sequence.md). After a short power-down it meets 1 us.
+- After a settled power-down, the readout sequence (SEL moving from a reset-level pixel to a full-scale pixel of another row as PD is released) takes just over 1 us on a column of 2 pF of wire plus the 256 pixels' own COL load (their select switches and their COL wiring from the extracted pixel), which is heavier than the 2 pF column of the operating conditions (doc/notes/wake-readout-sequence.md). After a short power-down it meets 1 us on the same column.
 - The packet moves by about 0.4% a millivolt of the pixel's own VSS against the bias generator's ground. The whole array counting at 10 Mcount/s raises the middle pixels' VSS by 1.4 to 2.2 mV against the edges (mesh bench), so the gain there depends on the scene by up to about 0.9%.
 - The step spread is above the 2% stretch goal.
 - The array bias generator is not part of this IP. The bench's diode generator holds one bright column within the power-down share, but a VCAS source for the whole array counting photons is not designed, and neither is the step's dependence on many pixels firing within one pulse (design review, finding 30).

@@ -55,7 +55,7 @@ The select switch is W 14 um, L 0.35 um, nf 2: two fingers of 7 um on either sid
 | Counted, first 20 counted | 128, 20 | 128, 20 | 128, 20 | 128, 20 |
 | COL above 0.35 V (mV) | 50 at ss_cold | 370.7 | 164.4 | 560.5 |
 | Step near full scale against near reset | 1% | 0.16% | 0.18% | 0.30% |
-| Read noise (mV) | 0.5 | 0.25 | 0.23 | 0.27 |
+| Read noise (mV), same column with the 2 pF lumped at COL, kT/C at C_S = 200 fF | 0.5 | 0.25 | 0.23 | 0.27 |
 
 The schematic's step is about 3.2 to 3.6 mV, smaller than the extracted pixel's, so its column headroom is larger. The smaller switch lowers the headroom at ss_cold by 1.0 mV on the schematic (165.4 mV at W 35 um), so the extracted pixel's 78.8 mV should become about 78 mV. In the runs' count.dat the first COL step is 0.61, 0.63 and 0.58 of the median at tt, ss_cold and ff_hot, against 0.50, 0.51 and 0.48 with the W 35 um switch.
 
@@ -95,4 +95,4 @@ The README gives the sign-off run's figures at every corner.
 
 The readout sequence meets the 1 us row with the W 16 um switch, with about 11% of margin at ff_hot. The aim of 500 ns, twice the margin that the design review asks for in finding 24, is out of reach with the select switch alone. With the other pixels' switches shrunk to W 0.42 um, which leaves the column with its wire and the pixels' COL wiring only, the sequence still took 596, 570 and 660 ns on the schematic of the W 35 um drawing. The 2 pF column and the pixels' own COL wiring (6.2 fF a pixel in the final drawing, 1.6 pF over the column) then set it, so a lighter column needs less COL wiring a pixel or a faster column source at release, which belongs to the column cell.
 
-After a settled power-down COL starts higher, because the selected follower has carried it up while the column source was off, and the sequence then takes just over 1 us. The project row wake_after_settled_powerdown holds that case to 1 us and is missed (pending list). Ways out are a small keeper current on COL in power-down, which costs about 1 nA a pixel of the power-down budget for 0.2 uA a column, or a column source that starts with more current. Both belong to the column cell, which is not drawn yet.
+After a settled power-down COL starts higher, because the selected follower has carried it up while the column source was off, and the sequence then takes just over 1 us on the bench's column of 2 pF of wire plus the 256 pixels' own COL load (the table at the top), which is heavier than the 2 pF column of the operating conditions. The project row wake_after_settled_powerdown holds that case to 1 us and is missed (pending list). Ways out are a small keeper current on COL in power-down, which costs about 1 nA a pixel of the power-down budget for 0.2 uA a column, or a column source that starts with more current. Both belong to the column cell, which is not drawn yet.
