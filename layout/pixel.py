@@ -478,7 +478,7 @@ STRIPS = [
     # frontend
     ("inj", ["XMinj"], 15.9, 1.3, False, None, {}, {}),
     ("quench", ["XMq"], 19.03, 1.7, False, None, {"XMq": -1}, {}),
-    ("clamp", ["XMcl"], 13.8, 4.6, False, "DET", {"XMcl": -1}, {}),
+    ("clamp", ["XMcl"], 13.8, 4.585, False, "DET", {"XMcl": -1}, {}),  # 0.365 under the p tap, room for the HVI edge
     ("det_n", ["XMdet_n"], 13.8, 2.0, False, "VSS", {}, {}),
     # one-shot input stage, p side in the VDD well
     ("det_p", ["XMdet_p"], 11.2, 4.4, False, "hit", {"XMdet_p": -1}, {1: 0.36}),
@@ -531,11 +531,12 @@ TAPS = [
     ("p", (4.0, 20.575, 21.7, 20.865), ()),
 ]
 
-# thick-oxide areas
+# thick-oxide areas: each edge at least 0.18 from the diffusion and taps that it
+# holds and from those outside it (diff/tap.22 and diff/tap.23)
 HVI = [
-    (3.8, 14.0, 10.7, 20.4),
-    (13.6, 0.45, 21.9, 6.8),
-    (18.5, 0.45, 21.9, 7.05),
+    (3.8, 14.0, 10.62, 20.395),
+    (13.6, 0.605, 21.9, 6.77),
+    (18.5, 0.605, 21.9, 7.05),
 ]
 
 

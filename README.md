@@ -55,7 +55,9 @@ capacitor rather than on the absolute current or the mobility.
 
 The pixel is drawn (doc/layout.md), 22.0 um by 21.0 um (465 um2 in the LVS
 report), with DRC clean in the kit's KLayout deck and in Magic's full rules
-and LVS matching. Its lines run along rows and columns and its supplies form
+and LVS matching. The thick-oxide rules diff/tap.22 and diff/tap.23, which
+the sign-off's DRC does not report, hold on the pixel and on the 2 by 2 array
+(tests/test_layout.py). Its lines run along rows and columns and its supplies form
 a mesh, and a 2 by 2 array of abutted pixels is drawn, extracted and matched
 in LVS against a schematic whose rows and columns are separate nets.
 doc/datasheet.md has the characteristics with their plots.
@@ -283,7 +285,7 @@ redraws the datasheet's plots from the last `make signoff` run.
 | rtl | the burst generator and the real-number pixel model |
 | flow | the stock OpenROAD flow script of the burst generator, its configuration and constraints |
 | noatally | measurement code (step, INL, settling) used by the benches, the model's fit, the logic bench's runner and the gain calibration |
-| tests | pytest cases on synthetic waveforms in tests/cases, planted faults in tests/faults |
+| tests | pytest cases on synthetic waveforms in tests/cases, the thick-oxide layout rules on the drawn pixel and array, planted faults in tests/faults |
 | sweeps | the crossings configuration and the calibration array run, outside CI |
 | signoff | the sign-off configurations (models, the drawn pixel and the drawn 2 by 2 array), their locked limits and the pending list |
 | doc | datasheet, calibration procedure, design review table, layout, crossings, design notes, the datasheet's plots (written by doc/plots.py) and the layout plot (written by layout/plot.py) |

@@ -53,7 +53,12 @@ running up the cell.
 
 Two thick-oxide areas hold the 5 V devices. The thick-oxide n-wells (VQ and
 the reset device's VDD well) stand at least 2 um from every other well, as
-Magic's rules require.
+Magic's rules require. Each HVI edge lies at least 0.18 um from the diffusion
+and taps that it holds (diff/tap.22) and from those outside it
+(diff/tap.23): the p taps under the bottom and top rails and across the middle
+of the cell, and the source follower beside the reset device's area. The clamp
+sits 0.365 um under the middle p tap, which leaves room for the HVI edge
+between its diffusion and the tap.
 
 ## Matching
 
@@ -220,7 +225,10 @@ one pixel's LVS passes and the array's LVS fails (SEL0 and SEL1 shorted).
 KLayout deck and Magic's full rules, LVS with Magic and netgen, the extracted
 wiring, and the inl row on the extracted pixel at tt, ss_cold and ff_hot. The
 README's table of results gives the figures of the last clean-clone run.
-Antenna and density rules are not run. The column load stays a schematic and
+Antenna and density rules are not run. The sign-off's DRC does not report the
+thick-oxide rules diff/tap.22 and diff/tap.23; tests/test_layout.py measures
+them on the pixel and on the 2 by 2 array that the layout script draws, and
+`make test` runs it. The column load stays a schematic and
 enters the pixel's benches through `[spice] include`, because signoff leaves a
 row unmeasured when a listed cell has no layout.
 
