@@ -13,9 +13,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RULE_NM = 180  # diff/tap.22 and diff/tap.23, 0.18 um
-HVI = (75, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
 
 
 def load_layout_script():
@@ -25,29 +22,31 @@ def load_layout_script():
     return module
 
 
-@pytest.fixture(scope="module")
-def drawings(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gds")
-    canvas, _ = load_layout_script().build()
-    paths = {"pixel": folder / "pixel.gds", "array": folder / "array.gds"}
-    canvas.write(str(paths["pixel"]))
-    canvas.write_array(str(paths["array"]), 2, 2)
-    return paths
-
-
-def layers(path):
+def layers(path, numbers):
+    """HVI and diffusion with taps, merged, from one drawing."""
     layout = db.Layout()
     layout.read(str(path))
     top = layout.top_cell()
 
-    def region(spec):
-        return db.Region(top.begin_shapes_rec(layout.layer(*spec))).merged()
+    def region(key):
+        return db.Region(top.begin_shapes_rec(layout.layer(*numbers[key]))).merged()
 
-    hvi = region(HVI)
-    difftap = (region(DIFF) + region(TAP)).merged()
+    hvi = region("hvi")
+    difftap = (region("diff") + region("tap")).merged()
     # an empty layer would let every rule below hold trivially
     assert not hvi.is_empty() and not difftap.is_empty()
     return hvi, difftap
+
+
+@pytest.fixture(scope="module")
+def drawings(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    script = load_layout_script()
+    canvas, _ = script.build()
+    paths = {"pixel": folder / "pixel.gds", "array": folder / "array.gds"}
+    canvas.write(str(paths["pixel"]))
+    canvas.write_array(str(paths["array"]), 2, 2)
+    return {name: layers(path, script.LAYERS) for name, path in paths.items()}
 
 
 def where(pairs):
@@ -56,7 +55,7 @@ def where(pairs):
 
 @pytest.mark.parametrize("name", ["pixel", "array"])
 def test_thick_oxide_areas_stand_clear_of_diffusion_outside_them(drawings, name):
-    hvi, difftap = layers(drawings[name])
+    hvi, difftap = drawings[name]
     outside = difftap.not_interacting(hvi)
     assert not outside.is_empty()
     found = hvi.separation_check(outside, RULE_NM)
@@ -65,7 +64,7 @@ def test_thick_oxide_areas_stand_clear_of_diffusion_outside_them(drawings, name)
 
 @pytest.mark.parametrize("name", ["pixel", "array"])
 def test_thick_oxide_areas_enclose_their_diffusion(drawings, name):
-    hvi, difftap = layers(drawings[name])
+    hvi, difftap = drawings[name]
     inside = difftap.inside(hvi)
     assert not inside.is_empty()
     found = hvi.enclosing_check(inside, RULE_NM)
@@ -74,6 +73,6 @@ def test_thick_oxide_areas_enclose_their_diffusion(drawings, name):
 
 @pytest.mark.parametrize("name", ["pixel", "array"])
 def test_no_diffusion_straddles_a_thick_oxide_edge(drawings, name):
-    hvi, difftap = layers(drawings[name])
+    hvi, difftap = drawings[name]
     straddling = difftap.interacting(hvi) - difftap.inside(hvi)
     assert straddling.is_empty(), [str(polygon.bbox().to_dtype(0.001)) for polygon in straddling.each()]
